@@ -1,0 +1,66 @@
+# DATOR build, tests and benches
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := ring bias pfd cp lpf mux pulser
+CORNERS := tt ss_cold ff_hot
+BUILD := build
+NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
+PYTHON ?= python3
+
+.PHONY: all netlists logic logic-bench stimulus test sweep kvco signoff check clean
+
+all: netlists logic
+
+netlists: $(NETLISTS)
+
+# xschem needs its folder in HOME, memory undo when several runs start at once, and
+# to run beside the project's symbols so that sub-schematics are found
+$(BUILD)/xschem/%.spice: xschem/%.sch xschem/*.sym
+	@mkdir -p $(BUILD)/xschem $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --preinit 'set top_is_subckt 1' \
+		--tcl 'set undo_type memory' -o $(abspath $(BUILD)/xschem) $*.sch >$(abspath $(BUILD)/xschem/$*.log) 2>&1
+	@grep -Eq '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "netlist of $* misses a symbol"; exit 1; }
+
+logic: $(BUILD)/lapctl.vvp
+
+$(BUILD)/lapctl.vvp: rtl/lapctl.sv netlist/lapctl_cosim.sv
+	@mkdir -p $(BUILD)
+	iverilog -g2012 -Wall -s lapctl_cosim -o $@ $^
+
+# self-checking lap controller bench, figures failures and unknown_outputs
+LOGIC_DIR ?= $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR),$(BUILD)/logic)
+
+logic-bench:
+	@mkdir -p $(LOGIC_DIR)
+	iverilog -g2012 -Wall -s lapctl_tb -o $(LOGIC_DIR)/lapctl_tb.vvp rtl/lapctl.sv tests/logic/lapctl_tb.sv
+	vvp -n $(LOGIC_DIR)/lapctl_tb.vvp
+
+stimulus:
+	$(PYTHON) benches/stimulus.py
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+# typical transfer sweep, width against code
+sweep: all
+	signoff sim signoff/dator.toml sweep --corner tt
+
+# vctrl sweep of ring and bias at each corner
+kvco: all
+	for corner in $(CORNERS); do signoff sim signoff/dator.toml kvco --corner $$corner || exit 1; done
+
+# every configuration in signoff/, whole
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: all
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+# build, unit tests, sign-off, then what is still open
+check: test signoff
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf $(BUILD)

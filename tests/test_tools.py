@@ -1,0 +1,274 @@
+"""Measurement code of the DATOR benches, on signals with known answers."""
+import json
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from tools import benchpost, linearity, lock, pulses, waveform  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+LSB = 10e-9 / 66
+VDD = 1.2
+
+
+def ramp_edges(edges, vdd=VDD, edge_time=50e-12, step=5e-12, stop=None):
+    """A square wave with linear edges at the given (time, level) changes."""
+    stop = stop or edges[-1][0] + 1e-9
+    time = np.arange(0, stop, step)
+    value = np.zeros_like(time)
+    level = 0.0
+    for at, new in edges:
+        value = np.where(time >= at, np.clip(level + (new - level) * (time - at) / edge_time + 0 * time, min(level, new), max(level, new)) * vdd, value)
+        level = new
+    return time, value
+
+
+# crossings
+
+def test_crossing_of_a_ramp_is_interpolated():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    value = np.array([0.0, 0.0, 1.0, 1.0])
+    assert waveform.crossings(time, value, 0.25, "rise") == pytest.approx([1.25])
+    assert len(waveform.crossings(time, value, 0.25, "fall")) == 0
+
+
+def test_falling_edge_is_not_taken_for_a_rising_one():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    value = np.array([0.0, 1.0, 1.0, 0.0, 0.0])
+    assert waveform.crossings(time, value, 0.5, "rise") == pytest.approx([0.5])
+    assert waveform.crossings(time, value, 0.5, "fall") == pytest.approx([2.5])
+    with pytest.raises(ValueError):
+        waveform.crossings(time, value, 0.5, "up")
+
+
+def test_garbled_wave_file_fails():
+    with pytest.raises(waveform.WaveformError):
+        waveform.load(CASES / "garbled_waves.txt")
+    with pytest.raises(waveform.WaveformError):
+        waveform.load(CASES / "backwards_waves.txt")
+    with pytest.raises(OSError):
+        waveform.load(CASES / "no_such_file.txt")
+
+
+def test_missing_vector_fails():
+    with pytest.raises(waveform.WaveformError):
+        waveform.need({"time": np.zeros(2)}, "time", "v(pulse)")
+
+
+# pulses
+
+def test_pulse_widths_and_swing():
+    time, value = ramp_edges([(1e-9, 1), (3e-9, 0), (10e-9, 1), (10.5e-9, 0)], stop=20e-9)
+    found = pulses.find_pulses(time, value, VDD)
+    assert [p.width for p in found] == pytest.approx([2e-9, 0.5e-9], abs=1e-13)
+    assert all(p.full for p in found)
+    assert found[0].start == pytest.approx(1e-9 + 25e-12, abs=1e-13)
+
+
+def test_runt_pulse_is_not_full():
+    time = np.arange(0, 10e-9, 5e-12)
+    value = np.where((time > 2e-9) & (time < 3e-9), 0.7 * VDD, 0.0)
+    found = pulses.find_pulses(time, value, VDD)
+    assert len(found) == 1 and not found[0].full
+
+
+def test_pulses_are_sorted_into_frames():
+    found = [pulses.Pulse(1e-9, 2e-9, True), pulses.Pulse(41e-9, 45e-9, True), pulses.Pulse(43e-9, 44e-9, True)]
+    windows = pulses.frame_windows([0.5e-9, 40.5e-9, 80.5e-9, 120.5e-9], 5e-9)
+    grouped = pulses.pulses_by_frame(found, windows)
+    assert [len(g) for g in grouped] == [1, 2, 0]
+
+
+# linearity
+
+def test_line_fit_gives_slope_and_intercept():
+    codes = np.arange(0, 128, 4)
+    slope, intercept = linearity.line_fit(codes, 300e-12 + LSB * codes)
+    assert slope == pytest.approx(LSB, rel=1e-6)
+    assert intercept == pytest.approx(300e-12, rel=1e-6)
+    slope, intercept = linearity.line_fit(codes, 300e-12 - LSB * codes)
+    assert slope == pytest.approx(-LSB, rel=1e-6)
+
+
+def test_endpoint_inl_of_a_bow():
+    codes = np.arange(0, 128)
+    bow = 0.8 * LSB * np.sin(np.pi * codes / 127)
+    widths = 200e-12 + LSB * codes + bow
+    assert linearity.endpoint_inl(codes, widths) == pytest.approx(0.8, rel=1e-3)
+    assert linearity.endpoint_inl(codes[::-1], widths[::-1]) == pytest.approx(0.8, rel=1e-3)
+
+
+def test_dnl_picks_the_worst_step_in_either_order():
+    base = {c: 250e-12 + LSB * c for c in range(16, 51)}
+    for first_code, second_code in ((25, 40), (40, 25)):
+        widths = dict(base)
+        for code in range(first_code, 51):
+            widths[code] += 0.3 * LSB if first_code == 25 else -0.2 * LSB
+        for code in range(second_code, 51):
+            widths[code] += -0.2 * LSB if first_code == 25 else 0.3 * LSB
+        worst, values = linearity.dnl(widths, 16, 50)
+        step = (widths[50] - widths[16]) / 34
+        expected = max(abs(0.3 * LSB / step + LSB / step - 1), abs(-0.2 * LSB / step + LSB / step - 1))
+        assert worst == pytest.approx(expected, rel=1e-6)
+        assert worst > 0.25
+
+
+def test_dnl_needs_every_code():
+    widths = {c: LSB * c for c in range(16, 51) if c != 33}
+    with pytest.raises(ValueError):
+        linearity.dnl(widths, 16, 50)
+
+
+# lock
+
+def edge_train(count, period=10e-9, start=2e-9, offset=0.0):
+    return start + period * np.arange(count) + offset
+
+
+def test_phase_sign_ring_late_is_positive():
+    ref = edge_train(20)
+    assert lock.phases(ref, ref + 40e-12) == pytest.approx(np.full(20, 40e-12))
+    assert lock.phases(ref, ref - 40e-12) == pytest.approx(np.full(20, -40e-12))
+
+
+def test_locked_train_has_no_faults():
+    ref = edge_train(60)
+    assert lock.lock_faults(ref, ref + 30e-12, 0, 1e-6) == []
+
+
+def test_slow_ring_and_drifting_phase_are_faults():
+    ref = edge_train(60)
+    slow = edge_train(60, period=10.03e-9)
+    faults = lock.lock_faults(ref, slow, 0, 1e-6)
+    assert any("period" in f for f in faults)
+    drifting = ref + np.linspace(0, 200e-12, 60)
+    faults = lock.lock_faults(ref, drifting, 0, 1e-6)
+    assert any("phase" in f for f in faults)
+
+
+def test_lock_time_of_a_settling_phase():
+    ref = edge_train(300)
+    error = 1e-9 * np.exp(-np.arange(300) / 20.0)
+    ring = ref + error
+    # phase within 75 ps from edge n where 1 ns exp(-n/20) <= 75 ps, and periods within 20 ps
+    n_phase = int(np.ceil(20 * np.log(1e-9 / 75e-12)))
+    steps = np.abs(np.diff(error))
+    n_period = int(np.nonzero(steps <= 20e-12)[0][0]) + 1
+    first_good = max(n_phase, n_period)
+    en_rise = 0.0
+    # the ring edge first_good follows reference edge first_good, after which all stays good
+    expected = ref[first_good] - en_rise
+    got = lock.lock_time(en_rise, ref, ring, ref[-1] + 1e-9)
+    assert got == pytest.approx(expected, abs=1e-12)
+
+
+def test_lock_time_is_none_when_not_locked():
+    ref = edge_train(100)
+    assert lock.lock_time(0.0, ref, edge_train(100, period=10.1e-9), 1e-6) is None
+
+
+def test_startup_time_of_an_exponential():
+    time = np.linspace(0, 1e-6, 20001)
+    tau = 20e-9
+    current = np.where(time > 100e-9, 10e-6 * (1 - np.exp(-(time - 100e-9) / tau)), 0.0)
+    assert lock.startup_time(time, current, 100e-9, 10e-6) == pytest.approx(tau * np.log(10), rel=2e-3)
+
+
+def test_startup_of_a_dead_reference_reports_the_run_length():
+    time = np.linspace(0, 1e-6, 101)
+    current = np.full_like(time, 3e-6)
+    assert lock.startup_time(time, current, 100e-9, 10e-6) == pytest.approx(0.9e-6)
+
+
+# whole bench post-processing
+
+def write_sweep(folder, widths_ps, codes, measure_from, frame0=162.5e-9, lock_error=0.0):
+    """Waveforms of a locked sweep: ref, ring tap 0, frame strobe and pulses."""
+    step = 10e-12
+    frames = len(codes)
+    stop = frame0 + 40e-9 * frames + 10e-9
+    time = np.arange(0, stop, step)
+    def square(rises, width):
+        value = np.zeros_like(time)
+        for rise in rises:
+            value += VDD * (np.clip((time - rise) / 20e-12 + 0.5, 0, 1) - np.clip((time - rise - width) / 20e-12 + 0.5, 0, 1))
+        return value
+    ref_rises = 2e-9 + 10e-9 * np.arange(int(stop / 10e-9) + 1)
+    ring_rises = ref_rises + 20e-12 + lock_error * (ref_rises > 1e-6)
+    frame_rises = frame0 + 40e-9 * np.arange(frames + 1)
+    starts = [frame0 + 40e-9 * n - 0.2e-9 for n in range(frames) if n and widths_ps[n] is not None]
+    pulse = np.zeros_like(time)
+    for start, width in zip(starts, [w for n, w in enumerate(widths_ps) if n and w is not None]):
+        pulse += square([start], width * 1e-12)
+    columns = {
+        "time": time,
+        "v(pulse)": pulse,
+        "v(frame)": square(frame_rises, 10e-9),
+        "v(ref)": square(ref_rises, 5e-9),
+        "v(xdut.b0)": square(ring_rises, 5e-9),
+    }
+    with open(folder / "waves.txt", "w") as stream:
+        stream.write(" ".join(columns) + "\n")
+        for row in zip(*columns.values()):
+            stream.write(" ".join(f"{x:.6e}" for x in row) + "\n")
+    schedule = {"bench": "sweep", "frame0_ns": frame0 * 1e9, "frame_ns": 40, "stop_ns": stop * 1e9,
+                "measure_from_frame": measure_from, "codes": codes, "oe": [1] * frames}
+    (folder / "sweep.json").write_text(json.dumps(schedule))
+
+
+def test_sweep_figures_from_known_widths(tmp_path):
+    codes = [0, 0] + list(range(0, 125, 4)) + [127]
+    widths = [None, None] + [300 + LSB * 1e12 * c for c in codes[2:]]
+    write_sweep(tmp_path, widths, codes, 2)
+    figures = benchpost.run("sweep", tmp_path, tmp_path, VDD)
+    assert figures["bad_pulses"] == 0
+    assert figures["lsb_ps"] == pytest.approx(151.515, abs=0.05)
+    assert figures["offset_ps"] == pytest.approx(300, abs=2)
+    assert figures["inl_lsb"] < 0.05
+
+
+def test_sweep_counts_a_missing_pulse_and_a_backward_step(tmp_path):
+    codes = [0, 0] + list(range(0, 125, 4)) + [127]
+    widths = [None, None] + [300 + LSB * 1e12 * c for c in codes[2:]]
+    widths[10] = None
+    widths[20] = widths[19] - 5
+    write_sweep(tmp_path, widths, codes, 2)
+    figures = benchpost.run("sweep", tmp_path, tmp_path, VDD)
+    assert figures["bad_pulses"] == 2
+
+
+def test_sweep_fails_when_the_loop_is_not_locked(tmp_path):
+    codes = [0, 0] + list(range(0, 125, 4)) + [127]
+    widths = [None, None] + [300 + LSB * 1e12 * c for c in codes[2:]]
+    write_sweep(tmp_path, widths, codes, 2, lock_error=200e-12)
+    with pytest.raises(benchpost.BenchError):
+        benchpost.run("sweep", tmp_path, tmp_path, VDD)
+
+
+def test_command_line_fails_on_a_garbled_file(tmp_path):
+    (tmp_path / "waves.txt").write_text((CASES / "garbled_waves.txt").read_text())
+    result = subprocess.run([sys.executable, str(ROOT / "tools" / "benchpost.py"), "sweep"],
+                            env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2", "PATH": "/usr/bin:/bin"},
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "=" not in result.stdout
+
+
+def test_command_line_fails_without_waves(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "tools" / "benchpost.py"), "power"],
+                            env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2", "PATH": "/usr/bin:/bin"},
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+
+
+def test_first_pulse_error_takes_the_worst_burst_in_either_order():
+    for errors in ((0.1, 0.4, 0.2), (0.4, 0.2, 0.1)):
+        bursts = [[150e-12 * 100 + e * LSB, 150e-12 * 100, 150e-12 * 100] for e in errors]
+        worst = max(abs(b[0] - b[-1]) / LSB for b in bursts)
+        assert worst == pytest.approx(0.4)

@@ -1,0 +1,36 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -60 80 -60 {}
+L 4 -80 60 80 60 {}
+L 4 -80 -60 -80 60 {}
+L 4 80 -60 80 60 {}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=vdda dir=inout}
+L 4 -100 -40 -80 -40 {}
+T {vdda} -75 -44 0 0 0.2 0.2 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=vss dir=inout}
+L 4 -100 -20 -80 -20 {}
+T {vss} -75 -24 0 0 0.2 0.2 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=vbp dir=in}
+L 4 -100 0 -80 0 {}
+T {vbp} -75 -4 0 0 0.2 0.2 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=vbn dir=in}
+L 4 -100 20 -80 20 {}
+T {vbn} -75 16 0 0 0.2 0.2 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=hold dir=in}
+L 4 -100 40 -80 40 {}
+T {hold} -75 36 0 0 0.2 0.2 {}
+B 5 97.5 -42.5 102.5 -37.5 {name=a[32:0] dir=out}
+L 4 80 -40 100 -40 {}
+T {a[32:0]} 75 -44 0 1 0.2 0.2 {}
+B 5 97.5 -22.5 102.5 -17.5 {name=b[32:0] dir=out}
+L 4 80 -20 100 -20 {}
+T {b[32:0]} 75 -24 0 1 0.2 0.2 {}
+T {@symname} -40 -80 0 0 0.25 0.25 {}
+T {@name} -40 65 0 0 0.2 0.2 {}

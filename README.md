@@ -1,0 +1,80 @@
+# DATOR
+
+DATOR (digital-to-analog time on a ring) is a time-DAC for the charge-domain FIR
+baseband filter of a BLE and Zigbee receiver, on IHP SG13G2. It turns a 7-bit code
+into one gm-cell on-time pulse per 40 ns frame, 151.5 ps per LSB plus a fixed
+offset, up to 19.24 ns. A 33-stage current-starved ring of sg13_lv devices is
+phase-locked to the 100 MHz reference, so its 66 edges per period lie 151.5 ps
+apart. The pulse opens on the rising edge of tap 0 and closes on the tap edge that
+the code selects, after a counted number of laps. The technique follows the
+multi-lap ring DTC of Tseng et al., "A Reconfigurable Analog FIR Filter Achieving
+-70dB Rejection with Sharp Transition for Narrowband Receivers" (section "Proposed
+Charge-domain Hybrid DAC AFIR Filter").
+
+```
+ref ─► pfd ─► cp ─► lpf ─ vctrl ─► bias ─ vbp, vbn ─► ring, 33 stages
+ │      ▲                                              │ A and B tap buffers
+ │      └──────────── b0 (tap 0) ◄─────────────────────┤
+ │                                                     └ a[32:0] ─► mux ─► pulser ─► pulse (20 fF)
+ └► lapctl (ref, clk0 = b0, b11, b22) ◄─ code, oe, en
+        hold, sel_hi, sel_lo, pol, arm_open, arm_close, force_low, frame
+```
+
+The lap controller `lapctl` is synthesisable SystemVerilog. It holds the ring
+until 16 reference periods after `en` rises, counts ring periods, captures the
+code at 25 ns of each frame, sets the mux select and the closing polarity at
+30 ns, and arms the closing edge detector for the one ring period that holds the
+wanted edge.
+
+## Results
+
+RESULTS_TABLE
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdda | supply | 1.08 to 1.32 V, analog |
+| vddd | supply | the same voltage, logic |
+| vss | ground | |
+| ref | input | 100 MHz reference |
+| en | input | enable, asynchronous, low while the supplies rise |
+| oe | input | output enable, asynchronous, synchronised to clk0 |
+| code[6:0] | input | captured at 25 ns of each frame |
+| pulse | output | gm-cell switch drive, 20 fF |
+| frame | output | high during the first reference period of each frame |
+
+## Set-up and use
+
+The machine needs the IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`),
+ngspice 45 with its XSPICE code models and the Icarus Verilog co-simulation
+library (`ivlng`), Icarus Verilog, xschem, Python 3 with the packages in
+`requirements.txt`, and `signoff`.
+
+`signoff` is the project's sign-off tool and must be installed. Its last line is
+its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+everything that failed is listed in `signoff/pending`.
+
+Run the typical transfer sweep, which prints the pulse width against code:
+
+    python3 -m pip install -r requirements.txt && make sweep
+
+Run the tests (build, unit tests, every sign-off configuration, then the open items):
+
+    python3 -m pip install -r requirements.txt && make check
+
+`make` alone builds the xschem netlists and the Icarus image of the lap controller
+into `build/`. `make kvco` runs the vctrl sweep of ring and bias at each corner.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| xschem | leaf cells, one schematic and symbol each, and the scripts that wrote them |
+| netlist | `dator.spice` above the leaves, the lap controller's co-simulation wrapper |
+| rtl | `lapctl.sv` |
+| benches | ngspice decks, the bench fixture and the generated stimulus |
+| tools | measurement code that the benches call |
+| tests | unit tests, the logic bench, cases/, fixtures/, faults/ |
+| signoff | `dator.toml`, the locked limits, `pending` |
+| doc | design review, design notes, datasheet, img/ |
