@@ -8,7 +8,7 @@ BUILD := build
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists logic logic-bench stimulus test sweep kvco signoff check clean
+.PHONY: all netlists logic logic-bench stimulus test sweep kvco review-runs signoff check clean
 
 all: netlists logic
 
@@ -53,6 +53,11 @@ kvco: all
 
 # every configuration in signoff/, whole
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# transistor runs of the design review at tt: en falling mid-pulse, a 2 ns en pulse while locked
+review-runs: all
+	signoff sim signoff/dator.toml endrop --corner tt
+	signoff sim signoff/dator.toml enpulse --corner tt
 
 signoff: all
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done

@@ -3,7 +3,9 @@ DATOR transfer sweep, codes 0 to 127
 .include $ROOT/netlist/lapctl.spice
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/stim/sweep.spice
-.option method=gear
+* gear integration against timestep failures, and a 1 Gohm shunt on every node so that the
+* operating point of every mismatch sample converges (it draws 0.3 nA from the filter)
+.option method=gear rshunt=1e9
 
 * both filter capacitors preset near their locked voltage for this corner
 .include $ROOT/benches/preset.spice
@@ -12,7 +14,7 @@ DATOR transfer sweep, codes 0 to 127
 set wr_singlescale
 set wr_vecnames
 save v(pulse) v(frame) v(ref) v(xdut.b0) v(xdut.vctrl)
-tran 50p 1928n
+tran 50p 1768n
 wrdata waves.txt v(pulse) v(frame) v(ref) v(xdut.b0) v(xdut.vctrl)
 .endc
 .end

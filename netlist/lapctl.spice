@@ -18,9 +18,12 @@ acore [d_ref d_clk0 d_tap11 d_tap22 d_en d_oe d_c0 d_c1 d_c2 d_c3 d_c4 d_c5 d_c6
 + d_pol d_armo d_armc d_force d_frame] lapctl_rtl
 
 * output drivers, 100 ps edges into the blocks' own input stages
-.model lapctl_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
-aout [d_hold d_sh0 d_sh1 d_sh2 d_sh3 d_sh4 d_sh5 d_sl0 d_sl1 d_sl2 d_sl3 d_sl4 d_sl5
-+ d_pol d_armo d_armc d_force d_frame]
-+ [hold sel_hi0 sel_hi1 sel_hi2 sel_hi3 sel_hi4 sel_hi5 sel_lo0 sel_lo1 sel_lo2 sel_lo3 sel_lo4 sel_lo5
-+ pol arm_open arm_close force_low frame] lapctl_out
+* Until Icarus has evaluated its reset, each output stands at its reset value, so the
+* operating point sees a held ring, a reset latch and one selected tap.
+.model lapctl_out_high dac_bridge(out_low=0 out_high={vdd} out_undef={vdd} t_rise=100p t_fall=100p)
+.model lapctl_out_low dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p)
+aouthigh [d_hold d_sh0 d_sl0 d_force] [hold sel_hi0 sel_lo0 force_low] lapctl_out_high
+aoutlow [d_sh1 d_sh2 d_sh3 d_sh4 d_sh5 d_sl1 d_sl2 d_sl3 d_sl4 d_sl5 d_pol d_armo d_armc d_frame]
++ [sel_hi1 sel_hi2 sel_hi3 sel_hi4 sel_hi5 sel_lo1 sel_lo2 sel_lo3 sel_lo4 sel_lo5 pol arm_open arm_close frame]
++ lapctl_out_low
 .ends lapctl

@@ -272,3 +272,45 @@ def test_first_pulse_error_takes_the_worst_burst_in_either_order():
         bursts = [[150e-12 * 100 + e * LSB, 150e-12 * 100, 150e-12 * 100] for e in errors]
         worst = max(abs(b[0] - b[-1]) / LSB for b in bursts)
         assert worst == pytest.approx(0.4)
+
+
+def ramp_waves(signals, stop=200e-9, step=10e-12):
+    """Waves of piecewise-constant signals with 20 ps linear edges at their change times."""
+    time = np.arange(0, stop, step)
+    waves = {"time": time}
+    for name, (start_level, changes) in signals.items():
+        value = np.full_like(time, start_level * VDD)
+        level = start_level
+        for at, new in changes:
+            value += (new - level) * VDD * np.clip((time - at) / 20e-12 + 0.5, 0, 1)
+            level = new
+        waves[name] = value
+    return waves
+
+
+def test_en_drop_time_from_en_to_a_low_pulse():
+    waves = ramp_waves({"v(pulse)": (0, [(20e-9, 1), (50.8e-9, 0)]), "v(en_buf)": (1, [(50e-9, 0)])})
+    figures = benchpost.endrop_figures(waves, {}, VDD)
+    # the pulse crosses 10% 8 ps after its 50% point
+    assert figures["en_drop_low_ns"] == pytest.approx(0.808, abs=0.002)
+
+
+def test_en_drop_fails_when_the_pulse_was_not_open():
+    waves = ramp_waves({"v(pulse)": (0, [(20e-9, 1), (40e-9, 0)]), "v(en_buf)": (1, [(50e-9, 0)])})
+    with pytest.raises(benchpost.BenchError):
+        benchpost.endrop_figures(waves, {}, VDD)
+
+
+def test_en_pulse_recovery_figures():
+    ring = [(t, level) for k, t0 in enumerate(np.arange(100e-9, 400e-9, 10e-9)) for t, level in ((t0, 1), (t0 + 5e-9, 0))]
+    waves = ramp_waves({
+        "v(en_buf)": (1, [(30e-9, 0), (32e-9, 1)]),
+        "v(xdut.hold)": (0, [(30.1e-9, 1), (95e-9, 0)]),
+        "v(xdut.b0)": (0, ring),
+        "v(pulse)": (0, [(200e-9, 1), (209.8e-9, 0), (240e-9, 1), (249.7e-9, 0)]),
+    }, stop=400e-9)
+    figures = benchpost.enpulse_figures(waves, {}, VDD)
+    assert figures["hold_restarted"] == 1
+    assert figures["release_after_en_ns"] == pytest.approx(65.0, abs=0.01)
+    assert figures["recovered_period_ns"] == pytest.approx(10.0, abs=0.001)
+    assert figures["recovered_width_ps"] == pytest.approx(9700, abs=1)

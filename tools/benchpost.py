@@ -15,6 +15,7 @@ LSB = 10e-9 / 66
 FRAME_LEAD = 5e-9
 SCHEDULE_SLIP = 5e-9
 EN_VCTRL_LIMIT = 0.010
+REFERENCE_CURRENT = 2.5e-6
 
 
 class BenchError(RuntimeError):
@@ -162,8 +163,50 @@ def lock_figures(waves, schedule, vdd):
     figures = {"vctrl_at_enable_mv": at_enable * 1e3, "vctrl_final_v": float(vctrl[-1])}
     figures["lock_us"] = (stop - en_rise) * 1e6 if locked is None else locked * 1e6
     (reference,) = waveform.need(waves, "iref")
-    figures["startup_ns"] = lock.startup_time(time, reference, en_rise, 10e-6) * 1e9
+    figures["startup_ns"] = lock.startup_time(time, reference, en_rise, REFERENCE_CURRENT) * 1e9
     return figures
+
+
+def endrop_figures(waves, schedule, vdd):
+    time, load = waveform.need(waves, "time", "v(pulse)")
+    falls = edges(waves, "v(en_buf)", vdd, "fall")
+    if len(falls) != 1:
+        raise BenchError(f"en fell {len(falls)} times")
+    drop = falls[0]
+    if np.interp(drop, time, load) < 0.9 * vdd:
+        raise BenchError("the pulse was not open when en fell")
+    low = waveform.crossings(time, load, 0.1 * vdd, "fall")
+    low = low[low >= drop]
+    if len(low) == 0:
+        raise BenchError("the pulse never fell after en")
+    return {"en_drop_low_ns": (low[0] - drop) * 1e9}
+
+
+def enpulse_figures(waves, schedule, vdd):
+    time, load = waveform.need(waves, "time", "v(pulse)")
+    falls = edges(waves, "v(en_buf)", vdd, "fall")
+    if len(falls) != 1:
+        raise BenchError(f"en fell {len(falls)} times")
+    holds = edges(waves, "v(xdut.hold)", vdd, "rise")
+    releases = edges(waves, "v(xdut.hold)", vdd, "fall")
+    restarted = int(any(h >= falls[0] for h in holds))
+    after = releases[releases > falls[0]]
+    if len(after) == 0:
+        raise BenchError("the hold was never released after the en pulse")
+    ring = edges(waves, "v(xdut.b0)", vdd)
+    ring = ring[ring > after[0]]
+    if len(ring) < 12:
+        raise BenchError(f"only {len(ring)} ring edges after the release")
+    tail = ring[-11:]
+    found = [p for p in pulses.find_pulses(time, load, vdd) if p.start > after[0] and p.full]
+    if len(found) < 2:
+        raise BenchError(f"{len(found)} full pulses after the release")
+    return {
+        "hold_restarted": restarted,
+        "release_after_en_ns": (after[0] - falls[0]) * 1e9,
+        "recovered_period_ns": float(np.mean(np.diff(tail))) * 1e9,
+        "recovered_width_ps": found[-1].width * 1e12,
+    }
 
 
 BENCHES = {
@@ -172,6 +215,8 @@ BENCHES = {
     "toggle": toggle_figures,
     "power": power_figures,
     "lock": lock_figures,
+    "endrop": endrop_figures,
+    "enpulse": enpulse_figures,
 }
 
 

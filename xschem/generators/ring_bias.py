@@ -85,7 +85,7 @@ def symbol(path, name, left, right, width=260):
 # ---------------- stage ----------------
 P = dict(
     wps="8u", lps="0.25u", wns="4u", lns="0.25u",
-    wpw="0.8u", wnw="0.5u", wbp="0.6u", wbn="0.35u", wh="0.5u",
+    wpw="0.8u", wnw="0.5u", wbp="0.6u", wbn="0.35u", wh="1u",
 )
 
 stage_left = [("vdda", "inout"), ("vss", "inout"), ("vbp", "in"), ("vbn", "in"), ("holdb", "in"), ("in", "in")]
@@ -109,7 +109,7 @@ s.mos("nmos", "MNS", 0, 110, P["wns"], P["lns"], "xn", "vbn", "vss", "vss",
       note="starving sink, 1 um2, copy of the bias diode MDN")
 s.text("hold pull-up, tied off in stages 1 to 32", 400, -330, 0.3)
 s.mos("pmos", "MH", 400, -250, P["wh"], "0.13u", "out", "holdb", "vdda", "vdda",
-      note="beats the sink at full vbn")
+      note="1 um holds n[0] at 0.93 V against the sink at ss_cold, vctrl 0.8 V")
 s.text("tap buffers A and B", 400, -130, 0.3)
 s.mos("pmos", "MAP", 400, -50, P["wbp"], "0.13u", "a", "out", "vdda", "vdda",
       note="A drives mux input and wire, 10 fF")
