@@ -74,6 +74,18 @@ Lap controller
    reference. Everything else is reset while ``hold`` is high and runs on ``b0``
    (clk0, rising) and its falling edge (clk33).
 
+Layout
+------
+
+The ring and its replica bias are not drawn yet, so every figure here is from the
+schematic. They will be drawn by one Magic Tcl script, with the stages interleaved
+(0, 32, 1, 31, ..., 16, 17) and tap wires of equal length. The drawn blocks get a
+sign-off configuration of kind analog of their own, which runs the kit's DRC, LVS
+against these schematics and a simulation of the extracted netlist, because the
+configuration of kind models runs neither DRC nor LVS and a swapped tap buffer
+could pass every row. The planted layout fault belongs to that configuration. Both
+are listed as open items until the layout exists.
+
 Transistor count
 ----------------
 

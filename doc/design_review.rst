@@ -26,7 +26,10 @@ come.
      - A linear budget of 0.40 LSB at that step, with a design measure for each
        term: replica-matched starving currents, a close path of identical
        inverting stages around symmetric gates, equal mux loads and tap wires.
-     - TO_FILL_R1
+     - Now: the dnl bench at every corner and in four fixed-seed mismatch samples at
+       tt (rows dnl and dnl_mismatch), and the sweep's endpoint INL. To come: the
+       model bench, which prints each budget term per corner with even and odd
+       steps apart.
    * - R2
      - With vctrl driving the starving gates directly, the ring spans 40 to
        100 MHz within 0.07 to 0.2 V, so Kvco is 300 to 900 MHz/V and the phase
@@ -35,7 +38,9 @@ come.
      - The replica bias turns vctrl into current linearly from near 0 V, so
        Kvco stays between 150 and 250 MHz/V and vctrl at lock between 0.25 and
        0.65 V at every corner.
-     - TO_FILL_R2
+     - Now: ``make kvco`` runs ``benches/kvco.sp`` at each corner and prints
+       Kvco and vctrl at lock (results in the design notes). To come: the loop
+       bench with the dynamic Kvco.
    * - R3
      - Decoupling on vbn and vbp puts one or two poles at 28 to 70 MHz inside
        the loop, and a loop bench built on a static Kvco would not see them.
@@ -43,7 +48,10 @@ come.
      - No added decoupling on the bias rails, replica diodes of at least
        0.3 mS, bias poles above 100 MHz, and a loop bench that steps vctrl
        into ring and bias.
-     - TO_FILL_R3
+     - Now: no added decoupling on ``vbn`` or ``vbp`` and doubled replica diodes
+       in the bias schematic. To come, with the loop bench: vctrl steps into ring
+       and bias, and an .ac run of vctrl to ``vbn`` and ``vbp`` with the ring as
+       load at each corner.
    * - R4
      - en falls while a pulse is open. The lap controller resets, the held ring
        stops both clocks, force_low never comes, and the pulse stays high for
@@ -51,7 +59,10 @@ come.
      - serious
      - en low resets the pulser's latch directly, and force_low resets to
        asserted.
-     - TO_FILL_R4
+     - Now: the logic bench drops ``en`` 10 ns into a code-100 frame and checks
+       ``hold``, ``force_low`` and both arms at once, and ``make review-runs``
+       drops ``en`` while a code-100 pulse is open on transistors and measures the
+       time until the pulse is low (endrop).
    * - R5
      - A 2 ns low pulse on en while locked leaves three edges circulating, the
        loop locks in that mode and every pulse is three times too long.
@@ -59,7 +70,10 @@ come.
      - The hold is released 16 reference periods after en rises, on a counter
        that any low en clears, and taps 11 and 22 are checked on clk0 against
        the single-edge pattern, restarting the hold after two wrong samples.
-     - TO_FILL_R5
+     - Now: the logic bench applies three 1 ns low pulses on ``en`` and checks that
+       the hold lasts 16 periods after the last one, and forces a three-edge tap
+       pattern and checks that the hold restarts. ``make review-runs`` applies a
+       2 ns ``en`` pulse while locked on transistors (enpulse).
    * - R6
      - At ss_cold a supply-referenced pump current of 5.4 to 6 µA and the
        corner's larger filter push lock past 2 µs.
@@ -67,7 +81,8 @@ come.
      - A self-biased Vgs/R pump reference with start-up, at least 9 µA at
        ss_cold, settling budgeted at 0.5 µs with each corner's own R, C and
        Icp, and a start-up row for the reference.
-     - TO_FILL_R6
+     - Now: the lock bench at every corner (rows lock and startup). To come: the
+       model bench's per-corner pump current.
    * - R7
      - Benches that preset vctrl restart the ring with an unknown phase, so the
        lock check fails or widths drift across a sweep.
@@ -75,13 +90,21 @@ come.
      - Every bench that starts locked presets both filter capacitors, starts
        the ring at a known phase and checks that the loop is locked in its
        measured window.
-     - TO_FILL_R7
+     - Now: every bench that starts locked presets both filter capacitors to the
+       corner's lock voltage, settles for six frames after release and fails
+       unless every ring period is within 10 ns ± 20 ps and the phase within
+       75 ps of its final value over the measured window. The lock check has its
+       own unit tests. The plan's coarse run is not used, because a co-simulated
+       deck cannot run a second transient.
    * - R8
      - force_low, a clk0 register from 30 ns, falls only on the next frame's
        opening edge, so the reset-dominant latch misses the opening set.
      - minor
      - force_low falls on clk33 at 35 ns.
-     - TO_FILL_R8
+     - Now: the logic bench checks that ``force_low`` is high at 30.5 and 34.5 ns,
+       low at 35.5 ns and low at every opening edge with ``arm_open`` high, for
+       128 frames. The planted fault that lets ``force_low`` fall on clk0 must
+       fail the logic bench row.
    * - R9
      - With the ring held, the PFD's UP flip-flop sets on the first reference
        edge and charges the filter while en is low, so lock does not start
@@ -89,11 +112,39 @@ come.
      - minor
      - The PFD is held in reset and both pump switches are open while en is
        low.
-     - TO_FILL_R9
+     - Now: the PFD is held in reset while ``en`` is low and while ``hold`` is
+       high, and the lock bench fails if ``vctrl`` is above 10 mV when ``en``
+       rises.
    * - R10
      - The plan undercounted transistors, so CI would exceed its 30-minute aim.
      - minor
      - About 600 transistors, the aligned start of R7, no kit cells between
        the logic and the blocks, and every bench timed against its line of
        the CPU table.
-     - TO_FILL_R10
+     - Now: the transistor count and the CPU time of each bench at tt are in the
+       design notes. The benches exceed their lines of the plan's CPU table,
+       because the whole circuit runs at about 20 CPU minutes per simulated
+       microsecond rather than 8.
+
+A second review of the plan found one more case. It is kept here with its status.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - The only sign-off configuration is of kind models, which runs no DRC or
+       LVS. A drawn ring with a spacing error, or with two tap-buffer connections
+       swapped that no row is sensitive to, would still oscillate, lock and pass
+       every row.
+     - serious
+     - The drawn ring and replica bias get a configuration of kind analog of
+       their own, with DRC, LVS and the extracted netlist simulated, and the
+       planted layout fault is attached to it.
+     - Not built yet: the layout does not exist. The configuration and the
+       planted layout fault are listed as open items in ``signoff/pending``.

@@ -17,16 +17,18 @@ LSB = 10e-9 / 66
 VDD = 1.2
 
 
-def ramp_edges(edges, vdd=VDD, edge_time=50e-12, step=5e-12, stop=None):
-    """A square wave with linear edges at the given (time, level) changes."""
-    stop = stop or edges[-1][0] + 1e-9
+def ramp_waves(signals, stop=200e-9, step=10e-12):
+    """Waves of piecewise-constant signals with 20 ps linear edges at their change times."""
     time = np.arange(0, stop, step)
-    value = np.zeros_like(time)
-    level = 0.0
-    for at, new in edges:
-        value = np.where(time >= at, np.clip(level + (new - level) * (time - at) / edge_time + 0 * time, min(level, new), max(level, new)) * vdd, value)
-        level = new
-    return time, value
+    waves = {"time": time}
+    for name, (start_level, changes) in signals.items():
+        value = np.full_like(time, start_level * VDD)
+        level = start_level
+        for at, new in changes:
+            value += (new - level) * VDD * np.clip((time - at) / 20e-12 + 0.5, 0, 1)
+            level = new
+        waves[name] = value
+    return waves
 
 
 # crossings
@@ -64,11 +66,11 @@ def test_missing_vector_fails():
 # pulses
 
 def test_pulse_widths_and_swing():
-    time, value = ramp_edges([(1e-9, 1), (3e-9, 0), (10e-9, 1), (10.5e-9, 0)], stop=20e-9)
-    found = pulses.find_pulses(time, value, VDD)
+    waves = ramp_waves({"v(pulse)": (0, [(1e-9, 1), (3e-9, 0), (10e-9, 1), (10.5e-9, 0)])}, stop=20e-9)
+    found = pulses.find_pulses(waves["time"], waves["v(pulse)"], VDD)
     assert [p.width for p in found] == pytest.approx([2e-9, 0.5e-9], abs=1e-13)
     assert all(p.full for p in found)
-    assert found[0].start == pytest.approx(1e-9 + 25e-12, abs=1e-13)
+    assert found[0].start == pytest.approx(1e-9, abs=1e-13)
 
 
 def test_runt_pulse_is_not_full():
@@ -188,8 +190,9 @@ def test_startup_of_a_dead_reference_reports_the_run_length():
 
 # whole bench post-processing
 
-def write_sweep(folder, widths_ps, codes, measure_from, frame0=162.5e-9, lock_error=0.0):
-    """Waveforms of a locked sweep: ref, ring tap 0, frame strobe and pulses."""
+def write_sweep(folder, widths_ps, codes, measure_from, frame0=162.5e-9, lock_error=0.0, bench="sweep",
+                oe=None, supply_current=None):
+    """Waveforms of a locked bench: ref, ring tap 0, frame strobe and pulses."""
     step = 10e-12
     frames = len(codes)
     stop = frame0 + 40e-9 * frames + 10e-9
@@ -213,13 +216,16 @@ def write_sweep(folder, widths_ps, codes, measure_from, frame0=162.5e-9, lock_er
         "v(ref)": square(ref_rises, 5e-9),
         "v(xdut.b0)": square(ring_rises, 5e-9),
     }
+    if supply_current is not None:
+        columns["v(vdda)"] = np.full_like(time, VDD)
+        columns["i(vsupa)"] = np.full_like(time, -supply_current)
     with open(folder / "waves.txt", "w") as stream:
         stream.write(" ".join(columns) + "\n")
         for row in zip(*columns.values()):
             stream.write(" ".join(f"{x:.6e}" for x in row) + "\n")
-    schedule = {"bench": "sweep", "frame0_ns": frame0 * 1e9, "frame_ns": 40, "stop_ns": stop * 1e9,
-                "measure_from_frame": measure_from, "codes": codes, "oe": [1] * frames}
-    (folder / "sweep.json").write_text(json.dumps(schedule))
+    schedule = {"bench": bench, "frame0_ns": frame0 * 1e9, "frame_ns": 40, "stop_ns": stop * 1e9,
+                "measure_from_frame": measure_from, "codes": codes, "oe": oe or [1] * frames}
+    (folder / f"{bench}.json").write_text(json.dumps(schedule))
 
 
 def test_sweep_figures_from_known_widths(tmp_path):
@@ -267,25 +273,33 @@ def test_command_line_fails_without_waves(tmp_path):
     assert result.returncode == 1
 
 
-def test_first_pulse_error_takes_the_worst_burst_in_either_order():
+def test_first_pulse_error_takes_the_worst_burst_in_either_order(tmp_path):
+    steady = 100 * LSB * 1e12 + 300
     for errors in ((0.1, 0.4, 0.2), (0.4, 0.2, 0.1)):
-        bursts = [[150e-12 * 100 + e * LSB, 150e-12 * 100, 150e-12 * 100] for e in errors]
-        worst = max(abs(b[0] - b[-1]) / LSB for b in bursts)
-        assert worst == pytest.approx(0.4)
+        oe = [0, 0] + [1, 1, 1, 0] * 3
+        widths = [None, None]
+        for error in errors:
+            widths += [steady + error * LSB * 1e12, steady, steady, None]
+        write_sweep(tmp_path, widths, [100] * len(oe), 2, bench="toggle", oe=oe)
+        figures = benchpost.run("toggle", tmp_path, tmp_path, VDD)
+        assert figures["first_error_lsb"] == pytest.approx(0.4, abs=0.005)
+        assert [figures[f"burst{n}_error_lsb"] for n in (1, 2, 3)] == pytest.approx(list(errors), abs=0.005)
 
 
-def ramp_waves(signals, stop=200e-9, step=10e-12):
-    """Waves of piecewise-constant signals with 20 ps linear edges at their change times."""
-    time = np.arange(0, stop, step)
-    waves = {"time": time}
-    for name, (start_level, changes) in signals.items():
-        value = np.full_like(time, start_level * VDD)
-        level = start_level
-        for at, new in changes:
-            value += (new - level) * VDD * np.clip((time - at) / 20e-12 + 0.5, 0, 1)
-            level = new
-        waves[name] = value
-    return waves
+def test_toggle_fails_on_a_pulse_with_oe_low(tmp_path):
+    steady = 100 * LSB * 1e12 + 300
+    oe = [0, 0] + [1, 1, 1, 0] * 3
+    widths = [None, None] + [steady, steady, steady, steady] * 3
+    write_sweep(tmp_path, widths, [100] * len(oe), 2, bench="toggle", oe=oe)
+    with pytest.raises(benchpost.BenchError):
+        benchpost.run("toggle", tmp_path, tmp_path, VDD)
+
+
+def test_power_of_a_known_supply_current(tmp_path):
+    codes = [64] * 12
+    write_sweep(tmp_path, [None] * 12, codes, 2, bench="power", supply_current=250e-6)
+    figures = benchpost.run("power", tmp_path, tmp_path, VDD)
+    assert figures["analog_uw"] == pytest.approx(300.0, rel=1e-6)
 
 
 def test_en_drop_time_from_en_to_a_low_pulse():

@@ -51,9 +51,14 @@ def check_lock(waves, windows, schedule, vdd):
         raise BenchError("loop not locked in the measured window: " + "; ".join(faults))
 
 
-def frame_pulses(waves, windows, vdd):
+def measured_pulses(waves, schedule, vdd):
+    """Code, oe and pulses of every measured frame, once the loop is shown locked."""
+    windows = measured_frames(waves, schedule, vdd)
+    check_lock(waves, windows, schedule, vdd)
     time, load = waveform.need(waves, "time", "v(pulse)")
-    return pulses.pulses_by_frame(pulses.find_pulses(time, load, vdd), windows)
+    by_frame = pulses.pulses_by_frame(pulses.find_pulses(time, load, vdd), windows)
+    first = schedule["measure_from_frame"]
+    return list(zip(schedule["codes"][first:], schedule["oe"][first:], by_frame[first:]))
 
 
 def good_width(found):
@@ -63,14 +68,9 @@ def good_width(found):
 
 
 def sweep_figures(waves, schedule, vdd):
-    windows = measured_frames(waves, schedule, vdd)
-    check_lock(waves, windows, schedule, vdd)
-    by_frame = frame_pulses(waves, windows, vdd)
-    first = schedule["measure_from_frame"]
-    codes = schedule["codes"][first:]
     bad = 0
     widths = {}
-    for code, found in zip(codes, by_frame[first:]):
+    for code, _, found in measured_pulses(waves, schedule, vdd):
         width = good_width(found)
         if width is None:
             bad += 1
@@ -90,12 +90,8 @@ def sweep_figures(waves, schedule, vdd):
 
 
 def dnl_figures(waves, schedule, vdd):
-    windows = measured_frames(waves, schedule, vdd)
-    check_lock(waves, windows, schedule, vdd)
-    by_frame = frame_pulses(waves, windows, vdd)
-    first = schedule["measure_from_frame"]
     widths = {}
-    for code, found in zip(schedule["codes"][first:], by_frame[first:]):
+    for code, _, found in measured_pulses(waves, schedule, vdd):
         width = good_width(found)
         if width is None:
             raise BenchError(f"code {code}: {len(found)} pulses, not one full-swing pulse")
@@ -108,13 +104,9 @@ def dnl_figures(waves, schedule, vdd):
 
 
 def toggle_figures(waves, schedule, vdd):
-    windows = measured_frames(waves, schedule, vdd)
-    check_lock(waves, windows, schedule, vdd)
-    by_frame = frame_pulses(waves, windows, vdd)
-    first = schedule["measure_from_frame"]
     bursts = []
     current = []
-    for enabled, found in zip(schedule["oe"][first:], by_frame[first:]):
+    for _, enabled, found in measured_pulses(waves, schedule, vdd):
         if enabled:
             width = good_width(found)
             if width is None:
