@@ -14,7 +14,7 @@ DATOR analog power, code 64
 set wr_singlescale
 set wr_vecnames
 save v(pulse) v(frame) v(ref) v(xdut.b0) v(xdut.vctrl) v(vdda) i(vsupa)
-tran 50p 768n
+tran 50p 808n
 wrdata waves.txt v(pulse) v(frame) v(ref) v(xdut.b0) v(xdut.vctrl) v(vdda) i(vsupa)
 .endc
 .end

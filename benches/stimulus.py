@@ -42,6 +42,11 @@ def frame_start(frame):
     return FRAME0_NS + FRAME_NS * frame
 
 
+def frame_stop(frames):
+    """End of a run of frames, with one spare frame for a ring that slipped cycles while settling."""
+    return frame_start(frames + 1) + 5.0
+
+
 def write_bench(name, codes, oe, stop_ns, measure_from, directory, discharged=False,
                 en_ns=EN_RISE_NS, en_low=None, extra=None):
     """Write the sources for one bench and its frame schedule.
@@ -72,14 +77,18 @@ def write_bench(name, codes, oe, stop_ns, measure_from, directory, discharged=Fa
         lines.append(extra)
 
     directory.joinpath(f"{name}.spice").write_text("".join(lines))
+    code_changes = [[0.0, 0]]
+    code_changes += [[frame_start(frame - 1) + CODE_CHANGE_NS, code] for frame, code in enumerate(codes) if frame]
     schedule = {
         "bench": name,
         "frame0_ns": FRAME0_NS,
         "frame_ns": FRAME_NS,
         "stop_ns": stop_ns,
         "measure_from_frame": measure_from,
+        "measure_from_ns": frame_start(measure_from) - 5.0,
         "codes": codes,
-        "oe": oe,
+        "code_changes_ns": code_changes,
+        "oe_changes_ns": [[time_ns, level] for time_ns, level in oe_changes],
         "discharged": discharged,
         "en_low_ns": en_low,
     }
@@ -115,25 +124,25 @@ def main(argv):
     sweep_codes = list(range(0, 125, 4)) + [127]
     codes = [0] * (settle + 1) + sweep_codes
     frames = len(codes)
-    write_bench("sweep", codes, [1] * frames, frame_start(frames) + 5, settle + 1, directory)
+    write_bench("sweep", codes, [1] * frames, frame_stop(frames), settle + 1, directory)
 
     # dnl: codes 16 to 50, a new mux group every frame
     order = dnl_order()
     codes = [order[0]] * (settle + 1) + order
     frames = len(codes)
-    write_bench("dnl", codes, [1] * frames, frame_start(frames) + 5, settle + 1, directory)
+    write_bench("dnl", codes, [1] * frames, frame_stop(frames), settle + 1, directory)
 
     # toggle: code 100, oe three frames high and one low, three times, after settling with oe low
     pattern = [1, 1, 1, 0] * 3
     oe = [0] * (settle + 1) + pattern
     codes = [100] * len(oe)
     frames = len(oe)
-    write_bench("toggle", codes, oe, frame_start(frames) + 5, settle + 1, directory)
+    write_bench("toggle", codes, oe, frame_stop(frames), settle + 1, directory)
 
     # power: code 64 for eight measured frames
     codes = [64] * (settle + 1 + 8)
     frames = len(codes)
-    write_bench("power", codes, [1] * frames, frame_start(frames) + 5, settle + 1, directory)
+    write_bench("power", codes, [1] * frames, frame_stop(frames), settle + 1, directory)
 
     # en falling mid-pulse: code 100, en low 8 ns into the fourth frame
     codes = [100] * 6

@@ -14,7 +14,7 @@ DATOR first pulse after output-enable toggles, code 100
 set wr_singlescale
 set wr_vecnames
 save v(pulse) v(frame) v(ref) v(xdut.b0) v(xdut.vctrl)
-tran 50p 928n
+tran 50p 968n
 wrdata waves.txt v(pulse) v(frame) v(ref) v(xdut.b0) v(xdut.vctrl)
 .endc
 .end

@@ -223,8 +223,13 @@ def write_sweep(folder, widths_ps, codes, measure_from, frame0=162.5e-9, lock_er
         stream.write(" ".join(columns) + "\n")
         for row in zip(*columns.values()):
             stream.write(" ".join(f"{x:.6e}" for x in row) + "\n")
-    schedule = {"bench": bench, "frame0_ns": frame0 * 1e9, "frame_ns": 40, "stop_ns": stop * 1e9,
-                "measure_from_frame": measure_from, "codes": codes, "oe": oe or [1] * frames}
+    oe = oe or [1] * frames
+    frame0_ns = frame0 * 1e9
+    schedule = {"bench": bench, "frame0_ns": frame0_ns, "frame_ns": 40, "stop_ns": stop * 1e9,
+                "measure_from_frame": measure_from, "measure_from_ns": frame0_ns + 40 * measure_from - 5,
+                "codes": codes,
+                "code_changes_ns": [[0.0, 0]] + [[frame0_ns + 40 * (n - 1) + 8, c] for n, c in enumerate(codes) if n],
+                "oe_changes_ns": [[frame0_ns + 40 * n - 25, level] for n, level in enumerate(oe)]}
     (folder / f"{bench}.json").write_text(json.dumps(schedule))
 
 

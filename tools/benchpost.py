@@ -17,6 +17,11 @@ SCHEDULE_SLIP = 5e-9
 EN_VCTRL_LIMIT = 0.010
 REFERENCE_CURRENT = 2.5e-6
 
+# lapctl captures the code on clk33 at 25 ns and samples oe on clk0 at 20 ns of the frame
+# before, both about 0.4 ns ahead of the frame strobe
+CODE_CAPTURE = 24.6e-9
+OE_SAMPLE = 19.6e-9
+
 
 class BenchError(RuntimeError):
     pass
@@ -27,38 +32,64 @@ def edges(waves, name, vdd, edge="rise"):
     return waveform.crossings(time, value, vdd / 2, edge)
 
 
-def measured_frames(waves, schedule, vdd):
-    """Frame windows from the frame strobe, checked against the schedule."""
+def frame_rises(waves, schedule, vdd):
+    """Frame strobe rises, the first checked against the schedule."""
     rises = edges(waves, "v(frame)", vdd)
     if len(rises) == 0:
         raise BenchError("the frame strobe never rose")
     slip = rises[0] - schedule["frame0_ns"] * 1e-9
     if abs(slip) > SCHEDULE_SLIP:
         raise BenchError(f"first frame at {rises[0] * 1e9:.2f} ns, {slip * 1e9:.2f} ns off the schedule")
-    windows = pulses.frame_windows(rises, FRAME_LEAD)
-    wanted = len(schedule["codes"])
-    if len(windows) < wanted:
-        raise BenchError(f"{len(windows)} whole frames, the schedule has {wanted}")
-    return windows[:wanted]
+    return rises
 
 
-def check_lock(waves, windows, schedule, vdd):
-    first = schedule["measure_from_frame"]
-    start = windows[first][0]
-    stop = windows[-1][1]
+def level_at(changes, at):
+    """The scheduled level at a time in seconds, from [time_ns, level] changes."""
+    level = 0
+    for time_ns, value in changes:
+        if time_ns * 1e-9 <= at:
+            level = value
+    return level
+
+
+def check_lock(waves, start, stop, vdd):
     faults = lock.lock_faults(edges(waves, "v(ref)", vdd), edges(waves, "v(xdut.b0)", vdd), start, stop)
     if faults:
         raise BenchError("loop not locked in the measured window: " + "; ".join(faults))
 
 
 def measured_pulses(waves, schedule, vdd):
-    """Code, oe and pulses of every measured frame, once the loop is shown locked."""
-    windows = measured_frames(waves, schedule, vdd)
-    check_lock(waves, windows, schedule, vdd)
+    """Code, oe and pulses of every whole frame in the measured window, once the loop is shown locked.
+
+    The code and oe of a frame are read from the schedule at the times at which the
+    logic samples them in the frame before, so a ring that slipped whole cycles while
+    settling still pairs each pulse with its own code.
+    """
+    rises = frame_rises(waves, schedule, vdd)
+    windows = pulses.frame_windows(rises, FRAME_LEAD)
     time, load = waveform.need(waves, "time", "v(pulse)")
     by_frame = pulses.pulses_by_frame(pulses.find_pulses(time, load, vdd), windows)
-    first = schedule["measure_from_frame"]
-    return list(zip(schedule["codes"][first:], schedule["oe"][first:], by_frame[first:]))
+    start = schedule["measure_from_ns"] * 1e-9
+    frames = []
+    for number in range(1, len(windows)):
+        if windows[number][0] < start:
+            continue
+        before = rises[number - 1]
+        code = level_at(schedule["code_changes_ns"], before + CODE_CAPTURE)
+        enabled = level_at(schedule["oe_changes_ns"], before + OE_SAMPLE)
+        frames.append((windows[number], code, enabled, by_frame[number]))
+    if not frames:
+        raise BenchError("no whole frame in the measured window")
+    check_lock(waves, frames[0][0][0], frames[-1][0][1], vdd)
+    return [(code, enabled, found) for _, code, enabled, found in frames], (frames[0][0][0], frames[-1][0][1])
+
+
+def expect_codes(seen, schedule):
+    """Fail unless every code scheduled for the measured window was measured."""
+    wanted = set(schedule["codes"][schedule["measure_from_frame"]:])
+    missing = sorted(wanted - set(seen))
+    if missing:
+        raise BenchError(f"codes {missing} were never in effect in the measured window")
 
 
 def good_width(found):
@@ -70,11 +101,13 @@ def good_width(found):
 def sweep_figures(waves, schedule, vdd):
     bad = 0
     widths = {}
-    for code, _, found in measured_pulses(waves, schedule, vdd):
+    frames, _ = measured_pulses(waves, schedule, vdd)
+    expect_codes([code for code, _, _ in frames], schedule)
+    for code, _, found in frames:
         width = good_width(found)
         if width is None:
             bad += 1
-        else:
+        elif code not in widths:
             widths[code] = width
     ordered = sorted(widths)
     bad += sum(1 for low, high in zip(ordered, ordered[1:]) if widths[high] <= widths[low])
@@ -91,11 +124,13 @@ def sweep_figures(waves, schedule, vdd):
 
 def dnl_figures(waves, schedule, vdd):
     widths = {}
-    for code, _, found in measured_pulses(waves, schedule, vdd):
+    frames, _ = measured_pulses(waves, schedule, vdd)
+    expect_codes([code for code, _, _ in frames], schedule)
+    for code, _, found in frames:
         width = good_width(found)
         if width is None:
             raise BenchError(f"code {code}: {len(found)} pulses, not one full-swing pulse")
-        widths[code] = width
+        widths.setdefault(code, width)
     worst, values = linearity.dnl(widths, 16, 50)
     figures = {"dnl_lsb": worst}
     for code, value in zip(range(17, 51), values):
@@ -106,7 +141,8 @@ def dnl_figures(waves, schedule, vdd):
 def toggle_figures(waves, schedule, vdd):
     bursts = []
     current = []
-    for _, enabled, found in measured_pulses(waves, schedule, vdd):
+    frames, _ = measured_pulses(waves, schedule, vdd)
+    for _, enabled, found in frames:
         if enabled:
             width = good_width(found)
             if width is None:
@@ -130,11 +166,7 @@ def toggle_figures(waves, schedule, vdd):
 
 
 def power_figures(waves, schedule, vdd):
-    windows = measured_frames(waves, schedule, vdd)
-    check_lock(waves, windows, schedule, vdd)
-    first = schedule["measure_from_frame"]
-    start = windows[first][0]
-    stop = windows[-1][1]
+    _, (start, stop) = measured_pulses(waves, schedule, vdd)
     time, supply, current = waveform.need(waves, "time", "v(vdda)", "i(vsupa)")
     inside = (time >= start) & (time <= stop)
     power = -np.trapezoid(supply[inside] * current[inside], time[inside]) / (time[inside][-1] - time[inside][0])
