@@ -333,3 +333,41 @@ def test_en_pulse_recovery_figures():
     assert figures["release_after_en_ns"] == pytest.approx(65.0, abs=0.01)
     assert figures["recovered_period_ns"] == pytest.approx(10.0, abs=0.001)
     assert figures["recovered_width_ps"] == pytest.approx(9700, abs=1)
+
+
+def test_sweep_pairs_codes_after_the_ring_slipped_three_cycles(tmp_path):
+    # the ring lost 30 ns before frame 3, so frame n >= 4 carries the code scheduled for n + 1
+    codes = [0, 0, 0, 0] + list(range(0, 125, 4)) + [127, 127]
+    frame0 = 162.5e-9
+    starts = [frame0 + 40e-9 * n + (30e-9 if n >= 3 else 0.0) for n in range(len(codes) + 1)]
+    in_effect = [codes[n] if n < 4 else codes[min(n + 1, len(codes) - 1)] for n in range(len(codes))]
+    widths = [None] + [300 + LSB * 1e12 * code for code in in_effect[1:]]
+    step = 10e-12
+    stop = starts[-1] + 10e-9
+    time = np.arange(0, stop, step)
+
+    def square(rises, width):
+        value = np.zeros_like(time)
+        for rise in rises:
+            value += VDD * (np.clip((time - rise) / 20e-12 + 0.5, 0, 1) - np.clip((time - rise - width) / 20e-12 + 0.5, 0, 1))
+        return value
+
+    ref_rises = 2e-9 + 10e-9 * np.arange(int(stop / 10e-9) + 1)
+    pulse = sum(square([starts[n] - 0.2e-9], widths[n] * 1e-12) for n in range(1, len(codes)))
+    columns = {"time": time, "v(pulse)": pulse, "v(frame)": square(starts, 10e-9),
+               "v(ref)": square(ref_rises, 5e-9), "v(xdut.b0)": square(ref_rises + 20e-12, 5e-9)}
+    with open(tmp_path / "waves.txt", "w") as stream:
+        stream.write(" ".join(columns) + "\n")
+        for row in zip(*columns.values()):
+            stream.write(" ".join(f"{x:.6e}" for x in row) + "\n")
+    frame0_ns = frame0 * 1e9
+    schedule = {"bench": "sweep", "frame0_ns": frame0_ns, "frame_ns": 40, "stop_ns": stop * 1e9,
+                "measure_from_frame": 4, "measure_from_ns": frame0_ns + 40 * 3 - 5, "codes": codes,
+                "code_changes_ns": [[0.0, 0]] + [[frame0_ns + 40 * (n - 1) + 8, c] for n, c in enumerate(codes) if n],
+                "oe_changes_ns": [[0.0, 1]]}
+    (tmp_path / "sweep.json").write_text(json.dumps(schedule))
+    figures = benchpost.run("sweep", tmp_path, tmp_path, VDD)
+    assert figures["bad_pulses"] == 0
+    assert figures["lsb_ps"] == pytest.approx(151.515, abs=0.05)
+    assert figures["width_0_ps"] == pytest.approx(300, abs=1)
+    assert figures["width_127_ps"] == pytest.approx(300 + 127 * LSB * 1e12, abs=1)
