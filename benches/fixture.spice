@@ -1,9 +1,11 @@
 * DATOR bench fixture
 
-* supplies through 1 ohm
-vsupa supa 0 {vdd}
+* supplies through 1 ohm, rising in 2 ns with en low
+* The benches start from this power-up (uic) rather than from an operating point, which
+* failed to converge at ss_cold and in some mismatch samples.
+vsupa supa 0 pwl(0 0 2n {vdd})
 rsupa supa vdda 1
-vsupd supd 0 {vdd}
+vsupd supd 0 pwl(0 0 2n {vdd})
 rsupd supd vddd 1
 
 * 100 MHz reference from 50 ohm, 50 ps edges

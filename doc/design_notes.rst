@@ -212,6 +212,14 @@ No coarse run in a co-simulated deck
    capacitors to each corner's lock voltage and settle from there, with the lock
    check in the measured window.
 
+Operating point at ss_cold and in mismatch samples
+   With the filter preset by ``.ic`` the operating point failed to converge in one
+   mismatch sample at tt (every node went to NaN). A 1 Gohm shunt on every node
+   fixed that sample but broke the operating point at ss_cold. The benches now
+   start from power-up instead: both supplies rise in 2 ns with ``en`` low and the
+   transient starts without an operating point (``uic``). The filter preset then
+   has to reach the inner plate node of each cap_cmim as well.
+
 xschem netlisting
    ``set top_subckt 1`` leaves the ``.subckt`` line commented out in this xschem,
    and sub-schematics are found only beside the current directory. The Makefile
