@@ -80,6 +80,7 @@ def write_bench(name, codes, oe, stop_ns, measure_from, directory, discharged=Fa
     code_changes = [[0.0, 0]]
     code_changes += [[frame_start(frame - 1) + CODE_CHANGE_NS, code] for frame, code in enumerate(codes) if frame]
     schedule = {
+        "generated_by": "benches/stimulus.py",
         "bench": name,
         "frame0_ns": FRAME0_NS,
         "frame_ns": FRAME_NS,
