@@ -13,7 +13,7 @@ DATOR transfer sweep, codes 0 to 127
 set wr_singlescale
 set wr_vecnames
 save v(pulse) v(frame) v(ref) v(xdut.b0) v(xdut.vctrl)
-tran 50p 1808n uic
+tran 50p 1888n uic
 wrdata waves.txt v(pulse) v(frame) v(ref) v(xdut.b0) v(xdut.vctrl)
 .endc
 .end
