@@ -71,9 +71,59 @@ Pins
 Characteristics
 ---------------
 
-CHARACTERISTICS
+All figures are from transistor simulations of the schematic at the typical corner
+(tt, 1.2 V, 27 C) unless a column says otherwise. The README gives every corner and
+names the runs. The ring is not drawn yet, and there is no model yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Condition
+   * - LSB
+     - 151.49 ps
+     - least-squares slope over codes 0 to 127
+   * - Offset
+     - 293.9 ps
+     - intercept of the same fit, untrimmed
+   * - Endpoint INL
+     - 0.226 LSB
+     - codes 0, 4, ..., 124, 127
+   * - Lock time
+     - 1.41 µs (tt), 2.14 µs (ss_cold)
+     - from ``en`` rising, filter discharged
+   * - Pump reference start-up
+     - 6.4 ns (tt), 8.8 ns (ss_cold)
+     - to 90% of the final current
+   * - Analog power
+     - 347.5 µW
+     - locked, code 64, 1.2 V, 27 C
+   * - Pulse off after ``en`` falls
+     - 0.25 ns
+     - code 100, pulse open
+   * - Transistors
+     - 584 MOS
+     - seven analog cells; the lap controller is logic
+   * - Frame rate
+     - 25 MS/s
+     - 100 MHz reference, four periods a frame
+
+At ss_cold and ff_hot the loop is still settling when the benches start measuring,
+so the transfer figures there are not yet signed off. Over later frames of the same
+runs the LSB is 151.52 ps at ss_cold and 151.39 ps at ff_hot, with offsets of 502 ps
+and 206 ps.
 
 Curves
 ------
 
-PLOTS
+The plots are drawn by ``tools/plots.py`` from the runs named in the README.
+
+.. figure:: img/transfer.png
+
+   Pulse width and endpoint INL against code at tt (sweep bench, schematic).
+
+.. figure:: img/lock.png
+
+   Control voltage while the loop locks from a discharged filter at tt, ``en``
+   rising at 0.1 µs (lock bench, schematic).

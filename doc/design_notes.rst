@@ -118,7 +118,82 @@ The benches add nine kit buffers (36 transistors) on ``en``, ``oe`` and ``code``
 Simulation cost
 ---------------
 
-CPU_TABLE
+The CPU time of each bench at tt is read from ``ps`` near the end of each run, with
+eight to ten runs sharing the eight cores, so it is rounded to the minute. The
+whole circuit costs about 20 CPU minutes per simulated microsecond in ngspice 45
+with gear integration, 2.5 times the plan's estimate, which was measured on a plain
+ring. Every bench therefore exceeds its line of the plan's CPU table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Simulated at tt
+     - CPU minutes at tt
+     - Plan's line
+   * - sweep
+     - 1.89 µs
+     - about 40
+     - 13
+   * - dnl
+     - 1.97 µs
+     - about 41 (six settling frames)
+     - 14
+   * - lock
+     - 2.6 µs
+     - about 45
+     - 12
+   * - toggle
+     - 1.05 µs
+     - about 20 (six settling frames)
+     - 6
+   * - power
+     - 0.89 µs
+     - about 19
+     - 5
+
+The ``signoff run`` of the whole configuration took 95 minutes on eight cores, with
+two more runs sharing the machine for part of it. That is over the 30-minute aim.
+The lock runs start only when the sweep and DNL runs free their cores, because
+signoff takes the rows in the order of the locked limits, so the lock bench sets
+the length of the run. The lock bench runs to 2.6 µs, not the plan's 3.1 µs,
+which still leaves 50 reference periods past the 2 µs limit.
+
+Ring and bias sweep
+-------------------
+
+``make kvco`` runs ``benches/kvco.sp`` at each corner, with the ring held, released
+and swept over vctrl from 0 to 0.8 V in 0.1 V steps, and ideal 5 µA sinks standing
+in for the pump's ``imin`` and ``ils``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Ring frequency at vctrl 0 V (MHz)
+     - 40.2
+     - 30.1
+     - 35.3
+   * - vctrl at 100 MHz (V)
+     - 0.315
+     - 0.475
+     - 0.350
+   * - Kvco at lock (MHz/V)
+     - 191
+     - 81
+     - 208
+   * - Tap rise against fall delay, ring node and B tap (ps)
+     - -16.9, -28.1
+     - -8.5, 13.1
+     - -44.2, -42.4
+
+Kvco at ss_cold is under the planned 150 MHz/V because the switches alone cost
+about 80 ps a stage there and the wider hold device adds load to every stage. The
+loop is slower at that corner, so lock takes 2.14 µs and the benches that start
+locked are still settling in their measured window.
 
 Design failures
 ---------------

@@ -38,9 +38,10 @@ come.
      - The replica bias turns vctrl into current linearly from near 0 V, so
        Kvco stays between 150 and 250 MHz/V and vctrl at lock between 0.25 and
        0.65 V at every corner.
-     - Now: ``make kvco`` runs ``benches/kvco.sp`` at each corner and prints
-       Kvco and vctrl at lock (results in the design notes). To come: the loop
-       bench with the dynamic Kvco.
+     - Now: ``make kvco`` runs ``benches/kvco.sp`` at each corner. Kvco at lock
+       is 191 MHz/V at tt and 208 at ff_hot but 81 at ss_cold, under the planned
+       150, with vctrl at lock 0.315, 0.350 and 0.475 V. Still open. To come: a
+       faster ring at ss_cold and the loop bench with the dynamic Kvco.
    * - R3
      - Decoupling on vbn and vbp puts one or two poles at 28 to 70 MHz inside
        the loop, and a loop bench built on a static Kvco would not see them.
@@ -61,8 +62,8 @@ come.
        asserted.
      - Now: the logic bench drops ``en`` 10 ns into a code-100 frame and checks
        ``hold``, ``force_low`` and both arms at once, and ``make review-runs``
-       drops ``en`` while a code-100 pulse is open on transistors and measures the
-       time until the pulse is low (endrop).
+       drops ``en`` while a code-100 pulse is open on transistors. The pulse was
+       below 10% of vdda 0.25 ns after ``en`` fell (endrop at tt).
    * - R5
      - A 2 ns low pulse on en while locked leaves three edges circulating, the
        loop locks in that mode and every pulse is three times too long.
@@ -73,7 +74,9 @@ come.
      - Now: the logic bench applies three 1 ns low pulses on ``en`` and checks that
        the hold lasts 16 periods after the last one, and forces a three-edge tap
        pattern and checks that the hold restarts. ``make review-runs`` applies a
-       2 ns ``en`` pulse while locked on transistors (enpulse).
+       2 ns ``en`` pulse while locked on transistors. The hold was asserted again
+       and released 158 ns later, and the ring came back with a single edge: a
+       9.98 ns period and a 9986 ps code-64 pulse (enpulse at tt).
    * - R6
      - At ss_cold a supply-referenced pump current of 5.4 to 6 µA and the
        corner's larger filter push lock past 2 µs.
@@ -81,8 +84,10 @@ come.
      - A self-biased Vgs/R pump reference with start-up, at least 9 µA at
        ss_cold, settling budgeted at 0.5 µs with each corner's own R, C and
        Icp, and a start-up row for the reference.
-     - Now: the lock bench at every corner (rows lock and startup). To come: the
-       model bench's per-corner pump current.
+     - Now: the lock bench at every corner (rows lock and startup). The reference
+       starts in 6.4 ns at tt and 8.8 ns at ss_cold, but lock at ss_cold takes
+       2.14 µs, because Kvco there is 81 MHz/V (R2). Still open, and listed. To
+       come: the model bench's per-corner pump current.
    * - R7
      - Benches that preset vctrl restart the ring with an unknown phase, so the
        lock check fails or widths drift across a sweep.

@@ -28,7 +28,43 @@ wanted edge.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic, since no block is drawn yet, and none from the
+model, which is not built yet. Each names its run: runs A are `signoff sim` of the
+final benches on commit "Settle eight frames before measuring" (sweep, power, dnl
+and toggle at tt; endrop and enpulse), runs B are the `signoff run` of the
+preceding commit, whose lock deck is the same (lock and startup), and run C is
+`make kvco`. `signoff/pending` lists every row that is not met, with its reason.
+
+| Row | Limit | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|
+| LSB (ps) | 146.955 to 156.045 | 151.49 | not locked in window | not locked in window | A |
+| Offset (ps), reported | | 293.9 | | | A |
+| Bad pulses of the sweep | 0 | 0 | not locked in window | not locked in window | A |
+| INL of the transistor sweep (LSB) | 1 at tt | 0.226 | | | A |
+| DNL, codes 16 to 50 (LSB) | 0.5 | DNL_TT | not locked in window | not locked in window | A |
+| DNL in four mismatch samples (LSB) | 0.5 | sample 1 not locked in window | | | B |
+| Lock from a discharged filter (us) | 2.0 | 1.41 | 2.14 (unmet) | LOCK_FF | B |
+| Pump reference start-up (ns) | 100 | 6.4 | 8.8 | STARTUP_FF | B |
+| First pulse after oe toggles (LSB) | 0.5 | TOGGLE_TT | not locked in window | not locked in window | A |
+| Analog power at 1.2 V, 27 C (uW) | 400 | 347.5 | | | A |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | B |
+| Model INL, model against transistors, phase margin, logic slack and routing | | not built yet | | | |
+
+"Not locked in window" means that the bench found the loop still settling in its
+measured window, so it printed no figure. The ring starts from a preset filter
+eight frames before that window, which is enough at tt but not at ff_hot (the
+control voltage drops 80 mV when the ring is released) or at ss_cold (Kvco is
+81 MHz/V, so the loop settles by about 0.6 us). Measured over later frames of the
+same runs, the LSB is 151.52 ps at ss_cold and 151.39 ps at ff_hot with no bad
+pulse, but those windows are not the benches' own.
+
+| Ring and bias sweep (run C) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Ring frequency at vctrl = 0 (MHz) | 40.2 | 30.1 | 35.3 |
+| vctrl at lock (V) | 0.315 | 0.475 | 0.350 |
+| Kvco at lock (MHz/V), planned 150 to 250 | 191 | 81 | 208 |
+
+![Pulse width and endpoint INL against code at tt](doc/img/transfer.png)
 
 ## Ports
 
