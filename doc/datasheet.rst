@@ -91,10 +91,10 @@ names the runs. The ring is not drawn yet, and there is no model yet.
      - 0.226 LSB
      - codes 0, 4, ..., 124, 127
    * - Lock time
-     - 1.41 µs (tt), 2.14 µs (ss_cold)
+     - 1.41 µs (tt), 2.14 µs (ss_cold), 1.78 µs (ff_hot)
      - from ``en`` rising, filter discharged
    * - Pump reference start-up
-     - 6.4 ns (tt), 8.8 ns (ss_cold)
+     - 6.4 ns (tt), 8.8 ns (ss_cold), 4.9 ns (ff_hot)
      - to 90% of the final current
    * - Analog power
      - 347.5 µW

@@ -195,6 +195,23 @@ about 80 ps a stage there and the wider hold device adds load to every stage. Th
 loop is slower at that corner, so lock takes 2.14 µs and the benches that start
 locked are still settling in their measured window.
 
+Open rows
+---------
+
+Each open row is listed in ``signoff/pending`` with its reason. The attempts so far
+on the rows that are built but unmet:
+
+Lock at ss_cold
+   Attempt 1, the first-cut circuit: 2.14 µs against 2 µs (lock bench at
+   ss_cold). The cause is the low Kvco of the ring at ss_cold (81 MHz/V).
+
+Benches that start locked, at ss_cold and ff_hot and in mismatch
+   Attempt 1, six settling frames: locked in the measured window only at tt
+   nominal. Attempt 2, eight settling frames: enough at tt. At ss_cold the loop
+   settles by about 0.6 µs. At ff_hot ``vctrl`` drops 80 mV when the ring is
+   released and the loop slips cycles until about 1 µs. In mismatch the lock
+   voltage of a sample moves by up to 45 mV from the nominal preset.
+
 Design failures
 ---------------
 

@@ -31,6 +31,14 @@ def ramp_waves(signals, stop=200e-9, step=10e-12):
     return waves
 
 
+def ramp_square(time, rises, width):
+    """Pulses of the given width at each rise, with 20 ps linear edges centred on their times."""
+    value = np.zeros_like(time)
+    for rise in rises:
+        value += VDD * (np.clip((time - rise) / 20e-12 + 0.5, 0, 1) - np.clip((time - rise - width) / 20e-12 + 0.5, 0, 1))
+    return value
+
+
 # crossings
 
 def test_crossing_of_a_ramp_is_interpolated():
@@ -197,24 +205,19 @@ def write_sweep(folder, widths_ps, codes, measure_from, frame0=162.5e-9, lock_er
     frames = len(codes)
     stop = frame0 + 40e-9 * frames + 10e-9
     time = np.arange(0, stop, step)
-    def square(rises, width):
-        value = np.zeros_like(time)
-        for rise in rises:
-            value += VDD * (np.clip((time - rise) / 20e-12 + 0.5, 0, 1) - np.clip((time - rise - width) / 20e-12 + 0.5, 0, 1))
-        return value
     ref_rises = 2e-9 + 10e-9 * np.arange(int(stop / 10e-9) + 1)
     ring_rises = ref_rises + 20e-12 + lock_error * (ref_rises > 1e-6)
     frame_rises = frame0 + 40e-9 * np.arange(frames + 1)
     starts = [frame0 + 40e-9 * n - 0.2e-9 for n in range(frames) if n and widths_ps[n] is not None]
     pulse = np.zeros_like(time)
     for start, width in zip(starts, [w for n, w in enumerate(widths_ps) if n and w is not None]):
-        pulse += square([start], width * 1e-12)
+        pulse += ramp_square(time, [start], width * 1e-12)
     columns = {
         "time": time,
         "v(pulse)": pulse,
-        "v(frame)": square(frame_rises, 10e-9),
-        "v(ref)": square(ref_rises, 5e-9),
-        "v(xdut.b0)": square(ring_rises, 5e-9),
+        "v(frame)": ramp_square(time, frame_rises, 10e-9),
+        "v(ref)": ramp_square(time, ref_rises, 5e-9),
+        "v(xdut.b0)": ramp_square(time, ring_rises, 5e-9),
     }
     if supply_current is not None:
         columns["v(vdda)"] = np.full_like(time, VDD)
@@ -346,16 +349,11 @@ def test_sweep_pairs_codes_after_the_ring_slipped_three_cycles(tmp_path):
     stop = starts[-1] + 10e-9
     time = np.arange(0, stop, step)
 
-    def square(rises, width):
-        value = np.zeros_like(time)
-        for rise in rises:
-            value += VDD * (np.clip((time - rise) / 20e-12 + 0.5, 0, 1) - np.clip((time - rise - width) / 20e-12 + 0.5, 0, 1))
-        return value
 
     ref_rises = 2e-9 + 10e-9 * np.arange(int(stop / 10e-9) + 1)
-    pulse = sum(square([starts[n] - 0.2e-9], widths[n] * 1e-12) for n in range(1, len(codes)))
-    columns = {"time": time, "v(pulse)": pulse, "v(frame)": square(starts, 10e-9),
-               "v(ref)": square(ref_rises, 5e-9), "v(xdut.b0)": square(ref_rises + 20e-12, 5e-9)}
+    pulse = sum(ramp_square(time, [starts[n] - 0.2e-9], widths[n] * 1e-12) for n in range(1, len(codes)))
+    columns = {"time": time, "v(pulse)": pulse, "v(frame)": ramp_square(time, starts, 10e-9),
+               "v(ref)": ramp_square(time, ref_rises, 5e-9), "v(xdut.b0)": ramp_square(time, ref_rises + 20e-12, 5e-9)}
     with open(tmp_path / "waves.txt", "w") as stream:
         stream.write(" ".join(columns) + "\n")
         for row in zip(*columns.values()):

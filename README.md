@@ -43,8 +43,8 @@ preceding commit, whose lock deck is the same (lock and startup), and run C is
 | INL of the transistor sweep (LSB) | 1 at tt | 0.226 | | | A |
 | DNL, codes 16 to 50 (LSB) | 0.5 | DNL_TT | not locked in window | not locked in window | A |
 | DNL in four mismatch samples (LSB) | 0.5 | sample 1 not locked in window | | | B |
-| Lock from a discharged filter (us) | 2.0 | 1.41 | 2.14 (unmet) | LOCK_FF | B |
-| Pump reference start-up (ns) | 100 | 6.4 | 8.8 | STARTUP_FF | B |
+| Lock from a discharged filter (us) | 2.0 | 1.41 | 2.14 (unmet) | 1.78 | B |
+| Pump reference start-up (ns) | 100 | 6.4 | 8.8 | 4.9 | B |
 | First pulse after oe toggles (LSB) | 0.5 | TOGGLE_TT | not locked in window | not locked in window | A |
 | Analog power at 1.2 V, 27 C (uW) | 400 | 347.5 | | | A |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | B |
