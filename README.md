@@ -29,33 +29,41 @@ wanted edge.
 ## Results
 
 All figures come from the schematic, since no block is drawn yet, and none from the
-model, which is not built yet. Each names its run: runs A are `signoff sim` of the
-final benches on commit "Settle eight frames before measuring" (sweep, power, dnl
-and toggle at tt; endrop and enpulse), runs B are the `signoff run` of the
-preceding commit, whose lock deck is the same (lock and startup), and run C is
-`make kvco`. `signoff/pending` lists every row that is not met, with its reason.
+model, which is not built yet. Each names its run:
 
-| Row | Limit | tt | ss_cold | ff_hot | Run |
-|---|---|---|---|---|---|
-| LSB (ps) | 146.955 to 156.045 | 151.49 | not locked in window | not locked in window | A |
-| Offset (ps), reported | | 293.9 | | | A |
-| Bad pulses of the sweep | 0 | 0 | not locked in window | not locked in window | A |
-| INL of the transistor sweep (LSB) | 1 at tt | 0.226 | | | A |
-| DNL, codes 16 to 50 (LSB) | 0.5 | DNL_TT | not locked in window | not locked in window | A |
-| DNL in four mismatch samples (LSB) | 0.5 | sample 1 not locked in window | | | B |
-| Lock from a discharged filter (us) | 2.0 | 1.41 | 2.14 (unmet) | 1.78 | B |
-| Pump reference start-up (ns) | 100 | 6.4 | 8.8 | 4.9 | B |
-| First pulse after oe toggles (LSB) | 0.5 | TOGGLE_TT | not locked in window | not locked in window | A |
-| Analog power at 1.2 V, 27 C (uW) | 400 | 347.5 | | | A |
-| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | B |
-| Model INL, model against transistors, phase margin, logic slack and routing | | not built yet | | | |
+- A: `signoff sim` of the final benches at tt, on commit "Settle eight frames before
+  measuring" (sweep, dnl, toggle, power, and the review runs endrop and enpulse).
+- B: the whole `signoff run` of commit "Start every bench from a supply ramp", whose
+  lock and logic benches are the same as the final ones, but whose benches that start
+  locked settled for only six frames.
+- C: `make kvco` on commit "Robust operating point, shorter settling and lock runs",
+  with the same ring, bias and deck as the final ones.
 
-"Not locked in window" means that the bench found the loop still settling in its
-measured window, so it printed no figure. The ring starts from a preset filter
-eight frames before that window, which is enough at tt but not at ff_hot (the
-control voltage drops 80 mV when the ring is released) or at ss_cold (Kvco is
-81 MHz/V, so the loop settles by about 0.6 us). Measured over later frames of the
-same runs, the LSB is 151.52 ps at ss_cold and 151.39 ps at ff_hot with no bad
+`signoff/pending` lists every row that is not met, with its reason.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| LSB (ps) | 146.955 to 156.045 | 151.49 (A) | not locked (B) | not locked (B) |
+| Offset (ps), reported | | 293.9 (A) | | |
+| Bad pulses of the sweep | 0 | 0 (A) | not locked (B) | not locked (B) |
+| INL of the transistor sweep (LSB) | 1 at tt | 0.226 (A) | | |
+| DNL, codes 16 to 50 (LSB) | 0.5 | DNL_TT | not locked (B) | not locked (B) |
+| DNL in four mismatch samples (LSB) | 0.5 | sample 1 not locked (B) | | |
+| Lock from a discharged filter (us) | 2.0 | 1.41 (B) | 2.14, unmet (B) | 1.78 (B) |
+| Pump reference start-up (ns) | 100 | 6.4 (B) | 8.8 (B) | 4.9 (B) |
+| First pulse after oe toggles (LSB) | 0.5 | TOGGLE_TT | not locked (B) | not locked (B) |
+| Analog power at 1.2 V, 27 C (uW) | 400 | 347.5 (A) | | |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 (B) | | |
+| Model INL, model against transistors, phase margin, logic slack and routing | | not built yet | | |
+
+"Not locked" means that the bench found the loop still settling in its measured
+window, so it printed no figure. The benches start the ring from a preset filter
+eight frames before that window, which is enough at tt. At ss_cold the loop settles
+by about 0.6 µs, because Kvco there is 81 MHz/V, and at ff_hot the control voltage
+drops 80 mV when the ring is released and the loop slips cycles until about 1 µs.
+Both times fall after the eight-frame window opens, at about 0.5 µs, so both corners
+are listed as open. They were not run again with eight frames. Measured over later frames of the
+run B waveforms, the LSB is 151.52 ps at ss_cold and 151.39 ps at ff_hot with no bad
 pulse, but those windows are not the benches' own.
 
 | Ring and bias sweep (run C) | tt | ss_cold | ff_hot |
