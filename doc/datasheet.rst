@@ -96,6 +96,9 @@ names the runs. The ring is not drawn yet, and there is no model yet.
    * - Pump reference start-up
      - 6.4 ns (tt), 8.8 ns (ss_cold), 4.9 ns (ff_hot)
      - to 90% of the final current
+   * - First pulse after ``oe`` toggles
+     - 0.079 LSB
+     - code 100, against the burst's last pulse
    * - Analog power
      - 347.5 µW
      - locked, code 64, 1.2 V, 27 C

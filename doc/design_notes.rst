@@ -145,7 +145,7 @@ ring. Every bench therefore exceeds its line of the plan's CPU table.
      - 12
    * - toggle
      - 1.05 µs
-     - about 20 (six settling frames)
+     - about 21
      - 6
    * - power
      - 0.89 µs

@@ -27,9 +27,10 @@ come.
        term: replica-matched starving currents, a close path of identical
        inverting stages around symmetric gates, equal mux loads and tap wires.
      - Now: the dnl bench at every corner and in four fixed-seed mismatch samples at
-       tt (rows dnl and dnl_mismatch), and the sweep's endpoint INL. To come: the
-       model bench, which prints each budget term per corner with even and odd
-       steps apart.
+       tt (rows dnl and dnl_mismatch), and the sweep's endpoint INL. Still open:
+       only tt nominal is locked in the bench's window (R7), so the rows are
+       listed. To come: the model bench, which prints each budget term per corner
+       with even and odd steps apart.
    * - R2
      - With vctrl driving the starving gates directly, the ring spans 40 to
        100 MHz within 0.07 to 0.2 V, so Kvco is 300 to 900 MHz/V and the phase
@@ -96,11 +97,13 @@ come.
        the ring at a known phase and checks that the loop is locked in its
        measured window.
      - Now: every bench that starts locked presets both filter capacitors to the
-       corner's lock voltage, settles for six frames after release and fails
+       corner's lock voltage, settles for eight frames after release and fails
        unless every ring period is within 10 ns ± 20 ps and the phase within
        75 ps of its final value over the measured window. The lock check has its
        own unit tests. The plan's coarse run is not used, because a co-simulated
-       deck cannot run a second transient.
+       deck cannot run a second transient. Still open: eight frames of settling
+       are enough at tt, but not at ss_cold, at ff_hot or in mismatch samples,
+       whose rows are listed.
    * - R8
      - force_low, a clk0 register from 30 ns, falls only on the next frame's
        opening edge, so the reset-dominant latch misses the opening set.

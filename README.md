@@ -51,7 +51,7 @@ model, which is not built yet. Each names its run:
 | DNL in four mismatch samples (LSB) | 0.5 | sample 1 not locked (B) | | |
 | Lock from a discharged filter (us) | 2.0 | 1.41 (B) | 2.14, unmet (B) | 1.78 (B) |
 | Pump reference start-up (ns) | 100 | 6.4 (B) | 8.8 (B) | 4.9 (B) |
-| First pulse after oe toggles (LSB) | 0.5 | TOGGLE_TT | not locked (B) | not locked (B) |
+| First pulse after oe toggles (LSB) | 0.5 | 0.079 (A) | not locked (B) | not locked (B) |
 | Analog power at 1.2 V, 27 C (uW) | 400 | 347.5 (A) | | |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 (B) | | |
 | Model INL, model against transistors, phase margin, logic slack and routing | | not built yet | | |
