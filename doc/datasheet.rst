@@ -23,7 +23,7 @@ opens on the frame's opening edge and closes on the ring edge that the code
 selects, up to three laps later. Every pulse has ended by 30 ns into its frame.
 
 ``oe`` gates the opening of the pulse alone. It is synchronised to the ring, so a
-change takes effect two to three frames later. The ring, the mux and the closing
+change takes effect one or two frames later. The ring, the mux and the closing
 detector run the same way whatever ``oe`` is, so the first pulse after ``oe``
 rises matches the steady pulses.
 
@@ -90,6 +90,9 @@ names the runs. The ring is not drawn yet, and there is no model yet.
    * - Endpoint INL
      - 0.226 LSB
      - codes 0, 4, ..., 124, 127
+   * - DNL
+     - 0.293 LSB
+     - codes 16 to 50, across the first lap boundary
    * - Lock time
      - 1.41 µs (tt), 2.14 µs (ss_cold), 1.78 µs (ff_hot)
      - from ``en`` rising, filter discharged
@@ -125,6 +128,10 @@ The plots are drawn by ``tools/plots.py`` from the runs named in the README.
 .. figure:: img/transfer.png
 
    Pulse width and endpoint INL against code at tt (sweep bench, schematic).
+
+.. figure:: img/dnl.png
+
+   DNL over codes 16 to 50 at tt (dnl bench, schematic).
 
 .. figure:: img/lock.png
 

@@ -137,7 +137,7 @@ ring. Every bench therefore exceeds its line of the plan's CPU table.
      - 13
    * - dnl
      - 1.97 µs
-     - about 41 (six settling frames)
+     - about 42
      - 14
    * - lock
      - 2.6 µs
@@ -211,6 +211,14 @@ Benches that start locked, at ss_cold and ff_hot and in mismatch
    settles by about 0.6 µs. At ff_hot ``vctrl`` drops 80 mV when the ring is
    released and the loop slips cycles until about 1 µs. In mismatch the lock
    voltage of a sample moves by up to 45 mV from the nominal preset.
+
+DNL at tt
+   The dnl bench at tt gives 0.293 LSB, met, but the steps alternate between
+   about 0.73 and 1.27 LSB from code to code. The stage's rise and fall delays and
+   the tap buffers' rise and fall delays differ (the ring and bias sweep shows
+   -17 ps at the ring node and -28 ps at the B tap), and the error lands on every
+   step, not only at the lap boundary. The 0.25 LSB stretch row is missed. Centring
+   the stage and buffer thresholds is the next measure.
 
 Design failures
 ---------------

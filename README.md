@@ -47,7 +47,7 @@ model, which is not built yet. Each names its run:
 | Offset (ps), reported | | 293.9 (A) | | |
 | Bad pulses of the sweep | 0 | 0 (A) | not locked (B) | not locked (B) |
 | INL of the transistor sweep (LSB) | 1 at tt | 0.226 (A) | | |
-| DNL, codes 16 to 50 (LSB) | 0.5 | DNL_TT | not locked (B) | not locked (B) |
+| DNL, codes 16 to 50 (LSB) | 0.5 | 0.293 (A) | not locked (B) | not locked (B) |
 | DNL in four mismatch samples (LSB) | 0.5 | sample 1 not locked (B) | | |
 | Lock from a discharged filter (us) | 2.0 | 1.41 (B) | 2.14, unmet (B) | 1.78 (B) |
 | Pump reference start-up (ns) | 100 | 6.4 (B) | 8.8 (B) | 4.9 (B) |
