@@ -34,15 +34,19 @@ def runs(spec, bench):
     return found
 
 
+def by_code(values, pattern):
+    """Codes and values of the figures whose names match pattern, in code order."""
+    codes = sorted(int(m.group(1)) for m in (re.fullmatch(pattern, k) for k in values) if m)
+    return np.array(codes), np.array([values[pattern.replace(r"(\d+)", str(c))] for c in codes])
+
+
 def transfer(spec, out):
     sweeps = runs(spec, "sweep")
     if not sweeps:
         return False
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
     for corner, values in sweeps.items():
-        codes = sorted(int(m.group(1)) for m in (re.match(r"width_(\d+)_ps", k) for k in values) if m)
-        widths = np.array([values[f"width_{c}_ps"] for c in codes])
-        codes = np.array(codes)
+        codes, widths = by_code(values, r"width_(\d+)_ps")
         top.plot(codes, widths / 1e3, marker=".", label=corner)
         line = widths[0] + (widths[-1] - widths[0]) * (codes - codes[0]) / (codes[-1] - codes[0])
         lsb = (widths[-1] - widths[0]) / (codes[-1] - codes[0])
@@ -65,8 +69,8 @@ def dnl(spec, out):
         return False
     fig, axis = plt.subplots(figsize=(6, 3))
     for name, values in found.items():
-        codes = sorted(int(m.group(1)) for m in (re.match(r"dnl_(\d+)$", k) for k in values) if m)
-        axis.plot(codes, [values[f"dnl_{c}"] for c in codes], marker=".", label=name)
+        codes, steps = by_code(values, r"dnl_(\d+)")
+        axis.plot(codes, steps, marker=".", label=name)
     axis.axhline(0.5, color="k", linewidth=0.8)
     axis.axhline(-0.5, color="k", linewidth=0.8)
     axis.set_xlabel("code")
