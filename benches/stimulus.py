@@ -153,7 +153,7 @@ def main(argv):
     # a 2 ns en pulse while locked, then a whole hold and two frames of settling
     codes = [64] * 16
     glitch = frame_start(2) + 12.0
-    write_bench("enpulse", codes, [1] * 16, frame_start(2) + 12.0 + 2.0 + 170.0 + 330.0, 1, directory,
+    write_bench("enpulse", codes, [1] * 16, glitch + 2.0 + 170.0 + 330.0, 1, directory,
                 en_low=(glitch, glitch + 2.0))
 
     # lock: discharged filter, en at 0.1 us, 2.6 us in all, 50 periods past the 2 us limit
