@@ -8,7 +8,7 @@ xring vdda vss vbp vbn hold
 xbias vdda vss vctrl imin ils vbp vbn bias
 
 * loop
-xpfd vdda vss ref b0 en hold up upb dn dnb pfd
+xpfd vdda vss ref b0 en pfd_hold up upb dn dnb pfd
 xcp vdda vss up upb dn dnb en vctrl imin ils cp
 xlpf vctrl vss lpf
 
@@ -22,7 +22,7 @@ xpulser vdda vss b0 mout arm_open arm_close pol force_low en pulse pulser
 * lap controller
 xlogic vddd vss ref b0 b11 b22 en oe code0 code1 code2 code3 code4 code5 code6
 + hold sel_hi0 sel_hi1 sel_hi2 sel_hi3 sel_hi4 sel_hi5 sel_lo0 sel_lo1 sel_lo2 sel_lo3 sel_lo4 sel_lo5
-+ pol arm_open arm_close force_low frame lapctl
++ pol arm_open arm_close force_low frame pfd_hold lapctl
 
 * tap bus wires, A side to the mux, B side spare but for tap 0
 cwa0 a0 vss 8f
@@ -114,6 +114,7 @@ cwarmc arm_close vss 5f
 cwpol pol vss 5f
 cwforce force_low vss 5f
 cwhold hold vss 10f
+cwpfdhold pfd_hold vss 5f
 cwmout mout vss 2f
 
 * vdda decoupling, 2 x 70 um x 70 um cmim

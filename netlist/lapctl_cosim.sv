@@ -4,7 +4,7 @@
 // d_cosim hands the first node of each list to the leftmost bit, so the ranges ascend
 module lapctl_cosim (
     input  logic [0:12] din,
-    output logic [0:17] dout
+    output logic [0:18] dout
 );
 
     lapctl core (
@@ -22,7 +22,8 @@ module lapctl_cosim (
         .arm_open (dout[14]),
         .arm_close(dout[15]),
         .force_low(dout[16]),
-        .frame    (dout[17])
+        .frame    (dout[17]),
+        .pfd_hold (dout[18])
     );
 
 endmodule

@@ -10,6 +10,7 @@ module lapctl (
     input  logic       oe,
     input  logic [6:0] code,
     output logic       hold,
+    output logic       pfd_hold,
     output logic [5:0] sel_hi,
     output logic [5:0] sel_lo,
     output logic       pol,
@@ -53,6 +54,18 @@ module lapctl (
     end
 
     assign hold = !released;
+
+    // PFD release on the falling reference edge before the ring's release, so that its first
+    // comparison is the next reference edge against the ring's first tap-0 edge
+    logic pfd_released;
+
+    always_ff @(negedge refclk or negedge en) begin
+        if (!en) pfd_released <= 1'b0;
+        else pfd_released <= !restart_sync[1]
+                             && (released || (en_sync[1] && settle_count == 4'(HoldPeriods - 3)));
+    end
+
+    assign pfd_hold = !pfd_released;
 
     // Mode check on clk0: a single edge reads tap 11 high and tap 22 low
     logic [1:0] wrong_count;

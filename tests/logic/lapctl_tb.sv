@@ -17,6 +17,7 @@ module lapctl_tb;
     logic       oe = 1'b0;
     logic [6:0] code = '0;
     logic       hold;
+    logic       pfd_hold;
     logic [5:0] sel_hi;
     logic [5:0] sel_lo;
     logic       pol;
@@ -84,10 +85,25 @@ module lapctl_tb;
     endtask
 
     task automatic count_unknowns();
-        logic [17:0] outputs;
-        outputs = {hold, sel_hi, sel_lo, pol, arm_open, arm_close, force_low, frame};
-        for (int bit_index = 0; bit_index < 18; bit_index++)
+        logic [18:0] outputs;
+        outputs = {hold, pfd_hold, sel_hi, sel_lo, pol, arm_open, arm_close, force_low, frame};
+        for (int bit_index = 0; bit_index < 19; bit_index++)
             if ($isunknown(outputs[bit_index])) unknown_outputs = unknown_outputs + 1;
+    endtask
+
+    // The PFD leaves reset on the falling reference edge half a period before the ring
+    real pfd_release = -1.0;
+
+    always @(negedge pfd_hold) pfd_release = $realtime;
+
+    task automatic check_release_order();
+        real lead;
+        lead = $realtime - pfd_release;
+        check(pfd_release >= 0.0 && lead > 4.9 && lead < 5.1,
+              $sformatf("PFD released %0.2f ns before the ring, not 5 ns", lead));
+        check(refclk === 1'b1, "ring released away from a rising reference edge");
+        check(pfd_hold === 1'b0, "PFD still held after the ring's release");
+        pfd_release = -1.0;
     endtask
 
     // Frame bookkeeping, from the strobe
@@ -162,8 +178,8 @@ module lapctl_tb;
         en = 1'b0;
         #1.0;
         count_unknowns();
-        check(hold === 1'b1 && force_low === 1'b1 && arm_open === 1'b0 && arm_close === 1'b0,
-              "reset values with en low");
+        check(hold === 1'b1 && pfd_hold === 1'b1 && force_low === 1'b1 && arm_open === 1'b0
+              && arm_close === 1'b0, "reset values with en low");
 
         // release 16 reference periods after en rises
         #4.0;
@@ -172,6 +188,7 @@ module lapctl_tb;
         @(negedge hold);
         released = $realtime;
         check(released > 161.9 && released < 162.1, $sformatf("hold released at %0.3f ns", released));
+        check_release_order();
 
         // every code, one a frame, oe high
         oe = 1'b1;
@@ -266,13 +283,14 @@ module lapctl_tb;
         #10.0;
         en = 1'b0;
         #0.5;
-        check(hold === 1'b1 && force_low === 1'b1 && arm_open === 1'b0 && arm_close === 1'b0,
-              "en falling mid-pulse: hold, force_low and arms not at once");
+        check(hold === 1'b1 && pfd_hold === 1'b1 && force_low === 1'b1 && arm_open === 1'b0
+              && arm_close === 1'b0, "en falling mid-pulse: hold, PFD hold, force_low and arms not at once");
         count_unknowns();
         #20.0;
         en = 1'b1;
         @(negedge hold);
         check($realtime - 30.5 > 150.0, "hold released too soon after en returned");
+        check_release_order();
     endtask
 
     task automatic check_short_en();
@@ -303,8 +321,11 @@ module lapctl_tb;
         wrong_from = $realtime;
         @(posedge hold);
         check($realtime - wrong_from < 50.0, $sformatf("hold restarted %0.2f ns after three edges", $realtime - wrong_from));
+        #10.0;
+        check(pfd_hold === 1'b1, "PFD not held 10 ns after the hold restarted");
         three_edges = 1'b0;
         @(negedge hold);
+        check_release_order();
         count_unknowns();
         wait_frame_open(open);
         wait_frame_open(open);
