@@ -8,7 +8,7 @@ BUILD := build
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists logic logic-bench stimulus test sweep kvco review-runs signoff check clean
+.PHONY: all netlists logic logic-bench stimulus test sweep kvco crossings review-runs signoff check clean
 
 all: netlists logic
 
@@ -16,7 +16,7 @@ netlists: $(NETLISTS)
 
 # xschem needs its folder in HOME, memory undo when several runs start at once, and
 # to run beside the project's symbols so that sub-schematics are found
-$(BUILD)/xschem/%.spice: xschem/%.sch xschem/*.sym
+$(BUILD)/xschem/%.spice: xschem/%.sch xschem/*.sch xschem/*.sym
 	@mkdir -p $(BUILD)/xschem $(HOME)/.xschem
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --preinit 'set top_is_subckt 1' \
 		--tcl 'set undo_type memory' -o $(abspath $(BUILD)/xschem) $*.sch >$(abspath $(BUILD)/xschem/$*.log) 2>&1
@@ -50,6 +50,17 @@ sweep: all
 # vctrl sweep of ring and bias at each corner
 kvco: all
 	for corner in $(CORNERS); do signoff sim signoff/dator.toml kvco --corner $$corner || exit 1; done
+
+# ring and bias sweep and the loop bench at the crossed corners, outside CI
+CROSSINGS := ss_hot_low ss_cold_high ff_cold_low ff_hot_low tt_passive_wcs tt_passive_bcs
+CROSSINGS_OUT ?= $(BUILD)/crossings
+
+crossings: all
+	for corner in $(CROSSINGS); do \
+		for bench in kvco loop; do \
+			signoff sim benches/crossings.toml $$bench --corner $$corner --out $(CROSSINGS_OUT)/$$bench-$$corner || exit 1; \
+		done; \
+	done
 
 # every configuration in signoff/, whole
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -13,7 +13,7 @@ DATOR DNL across the first lap boundary, codes 16 to 50
 set wr_singlescale
 set wr_vecnames
 save v(pulse) v(frame) v(ref) v(xdut.b0) v(xdut.vctrl)
-tran 50p 1968n uic
+tran 50p 1728n uic
 wrdata waves.txt v(pulse) v(frame) v(ref) v(xdut.b0) v(xdut.vctrl)
 .endc
 .end

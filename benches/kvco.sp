@@ -13,8 +13,12 @@ rsource vset vctrl 1k
 iminsink imin vss 5u
 ilssink ils vss 5u
 
+* terminate itrack in an NMOS diode like the pump's
+vtrack itrack itrackdiode 0
+xtrack itrackdiode itrackdiode vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1
+
 * instantiate bias and ring
-xbias vddbias vss vctrl imin ils vbp vbn bias
+xbias vddbias vss vctrl imin ils vbp vbn itrack bias
 xring vdda vss vbp vbn hold
 + a[32] a[31] a[30] a[29] a[28] a[27] a[26] a[25] a[24] a[23] a[22] a[21] a[20]
 + a[19] a[18] a[17] a[16] a[15] a[14] a[13] a[12] a[11] a[10] a[9] a[8] a[7] a[6]
@@ -93,7 +97,7 @@ cloadb32 b[32] vss 4f
 
 .option method=gear
 .control
-save v(b[0]) v(xring.n[5]) v(xring.n[6]) v(b[5]) v(b[6]) v(vbn) v(vbp) v(vdda) i(vsupply) i(vbiassupply)
+save v(b[0]) v(xring.n[5]) v(xring.n[6]) v(b[5]) v(b[6]) v(vbn) v(vbp) v(vdda) i(vsupply) i(vbiassupply) i(vtrack)
 tran 50p 331n
 let half = mean(v(vdda)) / 2
 
@@ -195,13 +199,16 @@ let t1 = start[k] + 4n
 let t2 = stop[k]
 meas tran iring0 avg i(vsupply) from=$&t1 to=$&t2
 meas tran ibias0 avg i(vbiassupply) from=$&t1 to=$&t2
+meas tran itrack0 avg i(vtrack) from=$&t1 to=$&t2
 let t1 = start[k + 1] + 4n
 let t2 = stop[k + 1]
 meas tran iring1 avg i(vsupply) from=$&t1 to=$&t2
 meas tran ibias1 avg i(vbiassupply) from=$&t1 to=$&t2
+meas tran itrack1 avg i(vtrack) from=$&t1 to=$&t2
 let vsup = mean(v(vdda))
 let ringpower = -(iring0 + weight * (iring1 - iring0)) * vsup * 1e6
 let biaspower = -(ibias0 + weight * (ibias1 - ibias0)) * vsup * 1e6
+let trackcurrent = (itrack0 + weight * (itrack1 - itrack0)) * 1e6
 
 * report figures
 let f_min_mhz = freq[0]
@@ -212,7 +219,8 @@ let skew_ps = skewlock
 let tap_skew_ps = tapskewlock
 let ring_uw = ringpower
 let bias_uw = biaspower
+let itrack_ua = trackcurrent
 let sweep_errors = bad
-print f_min_mhz vctrl_lock_v kvco_mhz_per_v kvco_secant_mhz_per_v skew_ps tap_skew_ps ring_uw bias_uw sweep_errors
+print f_min_mhz vctrl_lock_v kvco_mhz_per_v kvco_secant_mhz_per_v skew_ps tap_skew_ps ring_uw bias_uw itrack_ua sweep_errors
 .endc
 .end

@@ -13,7 +13,7 @@ DATOR lock from a discharged loop filter
 set wr_singlescale
 set wr_vecnames
 save v(ref) v(xdut.b0) v(xdut.vctrl) v(en_buf) v(xdut.xcp.vr)
-tran 50p 2600n uic
+tran 50p 2200n uic
 * reference current through the nominal 157.6 kohm rppd of the pump
 let iref = v(xdut.xcp.vr) / 157.6e3
 wrdata waves.txt v(ref) v(xdut.b0) v(xdut.vctrl) v(en_buf) iref

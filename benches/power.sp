@@ -13,7 +13,7 @@ DATOR analog power, code 64
 set wr_singlescale
 set wr_vecnames
 save v(pulse) v(frame) v(ref) v(xdut.b0) v(xdut.vctrl) v(vdda) i(vsupa)
-tran 50p 888n uic
+tran 50p 648n uic
 wrdata waves.txt v(pulse) v(frame) v(ref) v(xdut.b0) v(xdut.vctrl) v(vdda) i(vsupa)
 .endc
 .end

@@ -12,8 +12,8 @@ DATOR transfer sweep, codes 0 to 127
 .control
 set wr_singlescale
 set wr_vecnames
-save v(pulse) v(frame) v(ref) v(xdut.b0) v(xdut.vctrl)
-tran 50p 1888n uic
-wrdata waves.txt v(pulse) v(frame) v(ref) v(xdut.b0) v(xdut.vctrl)
+save v(pulse) v(frame) v(ref) v(xdut.b0) v(xdut.vctrl) v(xdut.up) v(xdut.dn)
+tran 50p 1168n uic
+wrdata waves.txt v(pulse) v(frame) v(ref) v(xdut.b0) v(xdut.vctrl) v(xdut.up) v(xdut.dn)
 .endc
 .end

@@ -13,7 +13,7 @@ DATOR first pulse after output-enable toggles, code 100
 set wr_singlescale
 set wr_vecnames
 save v(pulse) v(frame) v(ref) v(xdut.b0) v(xdut.vctrl)
-tran 50p 1048n uic
+tran 50p 808n uic
 wrdata waves.txt v(pulse) v(frame) v(ref) v(xdut.b0) v(xdut.vctrl)
 .endc
 .end

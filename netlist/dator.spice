@@ -5,11 +5,11 @@
 xring vdda vss vbp vbn hold
 + a32 a31 a30 a29 a28 a27 a26 a25 a24 a23 a22 a21 a20 a19 a18 a17 a16 a15 a14 a13 a12 a11 a10 a9 a8 a7 a6 a5 a4 a3 a2 a1 a0
 + b32 b31 b30 b29 b28 b27 b26 b25 b24 b23 b22 b21 b20 b19 b18 b17 b16 b15 b14 b13 b12 b11 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 ring
-xbias vdda vss vctrl imin ils vbp vbn bias
+xbias vdda vss vctrl imin ils vbp vbn itrack bias
 
 * loop
 xpfd vdda vss ref b0 en pfd_hold up upb dn dnb pfd
-xcp vdda vss up upb dn dnb en vctrl imin ils cp
+xcp vdda vss up upb dn dnb en vctrl imin ils itrack cp
 xlpf vctrl vss lpf
 
 * tap selection and pulse

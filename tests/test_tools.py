@@ -162,6 +162,47 @@ def test_slow_ring_and_drifting_phase_are_faults():
     assert any("phase" in f for f in faults)
 
 
+def test_final_phase_of_a_late_and_an_early_ring():
+    ref = edge_train(40)
+    assert lock.final_phase(ref, ref + 40e-12) == pytest.approx(40e-12)
+    assert lock.final_phase(ref, ref - 65e-12) == pytest.approx(-65e-12)
+    with pytest.raises(ValueError):
+        lock.final_phase(ref, ref[:5])
+
+
+def pump_waves(up_at, up_width, down_at, down_width):
+    time = np.arange(0, 30e-9, 5e-12)
+    return time, ramp_square(time, [up_at], up_width), ramp_square(time, [down_at], down_width)
+
+
+def test_first_pump_pulse_is_up_with_its_width():
+    time, up, down = pump_waves(10e-9, 0.6e-9, 10.55e-9, 0.15e-9)
+    direction, width = lock.first_pump_pulse(time, up, down, 5e-9, VDD / 2)
+    assert direction == "up"
+    assert width == pytest.approx(0.6e-9, abs=5e-12)
+
+
+def test_first_pump_pulse_down_when_the_ring_leads():
+    time, up, down = pump_waves(11.2e-9, 0.15e-9, 10e-9, 1.3e-9)
+    direction, width = lock.first_pump_pulse(time, up, down, 5e-9, VDD / 2)
+    assert direction == "down"
+    assert width == pytest.approx(1.3e-9, abs=5e-12)
+
+
+def test_first_pump_pulse_ignores_pulses_before_the_release():
+    time, up, down = pump_waves(10e-9, 0.6e-9, 20e-9, 0.8e-9)
+    assert lock.first_pump_pulse(time, up, down, 12e-9, VDD / 2) == ("down", pytest.approx(0.8e-9, abs=5e-12))
+
+
+def test_first_pump_pulse_fails_without_a_pulse_or_its_end():
+    time, up, down = pump_waves(10e-9, 0.6e-9, 10.55e-9, 0.15e-9)
+    with pytest.raises(ValueError):
+        lock.first_pump_pulse(time, up, down, 15e-9, VDD / 2)
+    stuck = np.where(time > 10e-9, VDD, 0.0)
+    with pytest.raises(ValueError):
+        lock.first_pump_pulse(time, stuck, np.zeros_like(time), 5e-9, VDD / 2)
+
+
 def test_lock_time_of_a_settling_phase():
     ref = edge_train(300)
     error = 1e-9 * np.exp(-np.arange(300) / 20.0)
@@ -199,7 +240,7 @@ def test_startup_of_a_dead_reference_reports_the_run_length():
 # whole bench post-processing
 
 def write_sweep(folder, widths_ps, codes, measure_from, frame0=162.5e-9, lock_error=0.0, bench="sweep",
-                oe=None, supply_current=None):
+                oe=None, supply_current=None, first_up_ps=400):
     """Waveforms of a locked bench: ref, ring tap 0, frame strobe and pulses."""
     step = 10e-12
     frames = len(codes)
@@ -219,6 +260,9 @@ def write_sweep(folder, widths_ps, codes, measure_from, frame0=162.5e-9, lock_er
         "v(ref)": ramp_square(time, ref_rises, 5e-9),
         "v(xdut.b0)": ramp_square(time, ring_rises, 5e-9),
     }
+    release = frame0 - 0.5e-9
+    columns["v(xdut.up)"] = ramp_square(time, [release + 0.1e-9], first_up_ps * 1e-12)
+    columns["v(xdut.dn)"] = ramp_square(time, [release + 0.1e-9 + first_up_ps * 1e-12 - 0.1e-9], 0.15e-9)
     if supply_current is not None:
         columns["v(vdda)"] = np.full_like(time, VDD)
         columns["i(vsupa)"] = np.full_like(time, -supply_current)
@@ -245,6 +289,8 @@ def test_sweep_figures_from_known_widths(tmp_path):
     assert figures["lsb_ps"] == pytest.approx(151.515, abs=0.05)
     assert figures["offset_ps"] == pytest.approx(300, abs=2)
     assert figures["inl_lsb"] < 0.05
+    assert figures["first_pump_up"] == 1
+    assert figures["first_pump_ns"] == pytest.approx(0.4, abs=0.01)
 
 
 def test_sweep_counts_a_missing_pulse_and_a_backward_step(tmp_path):
@@ -353,7 +399,8 @@ def test_sweep_pairs_codes_after_the_ring_slipped_three_cycles(tmp_path):
     ref_rises = 2e-9 + 10e-9 * np.arange(int(stop / 10e-9) + 1)
     pulse = sum(ramp_square(time, [starts[n] - 0.2e-9], widths[n] * 1e-12) for n in range(1, len(codes)))
     columns = {"time": time, "v(pulse)": pulse, "v(frame)": ramp_square(time, starts, 10e-9),
-               "v(ref)": ramp_square(time, ref_rises, 5e-9), "v(xdut.b0)": ramp_square(time, ref_rises + 20e-12, 5e-9)}
+               "v(ref)": ramp_square(time, ref_rises, 5e-9), "v(xdut.b0)": ramp_square(time, ref_rises + 20e-12, 5e-9),
+               "v(xdut.up)": ramp_square(time, [frame0 - 0.4e-9], 0.3e-9), "v(xdut.dn)": np.zeros_like(time)}
     with open(tmp_path / "waves.txt", "w") as stream:
         stream.write(" ".join(columns) + "\n")
         for row in zip(*columns.values()):

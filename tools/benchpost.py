@@ -17,6 +17,9 @@ SCHEDULE_SLIP = 5e-9
 EN_VCTRL_LIMIT = 0.010
 REFERENCE_CURRENT = 2.5e-6
 
+# The ring is released about half a nanosecond before the first frame opens
+RELEASE_LEAD = 0.5e-9
+
 # lapctl captures the code on clk33 at 25 ns and samples oe on clk0 at 20 ns of the frame
 # before, both about 0.4 ns ahead of the frame strobe
 CODE_CAPTURE = 24.6e-9
@@ -98,6 +101,14 @@ def good_width(found):
     return None
 
 
+def first_pump_figures(waves, schedule, vdd):
+    """The first pump pulse after the aligned release, which must be a short UP pulse."""
+    time, up, down = waveform.need(waves, "time", "v(xdut.up)", "v(xdut.dn)")
+    release = schedule["frame0_ns"] * 1e-9 - RELEASE_LEAD
+    direction, width = lock.first_pump_pulse(time, up, down, release - RELEASE_LEAD, vdd / 2)
+    return {"first_pump_up": int(direction == "up"), "first_pump_ns": width * 1e9}
+
+
 def sweep_figures(waves, schedule, vdd):
     bad = 0
     widths = {}
@@ -119,6 +130,7 @@ def sweep_figures(waves, schedule, vdd):
         figures["inl_lsb"] = linearity.endpoint_inl(ordered, [widths[c] for c in ordered])
     for code in ordered:
         figures[f"width_{code}_ps"] = widths[code] * 1e12
+    figures.update(first_pump_figures(waves, schedule, vdd))
     return figures
 
 
@@ -185,6 +197,8 @@ def lock_figures(waves, schedule, vdd):
     stop = time[-1]
     locked = lock.lock_time(en_rise, edges(waves, "v(ref)", vdd), edges(waves, "v(xdut.b0)", vdd), stop)
     figures = {"vctrl_at_enable_mv": at_enable * 1e3, "vctrl_final_v": float(vctrl[-1])}
+    ring = edges(waves, "v(xdut.b0)", vdd)
+    figures["locked_phase_ps"] = lock.final_phase(edges(waves, "v(ref)", vdd), ring) * 1e12
     figures["lock_us"] = (stop - en_rise) * 1e6 if locked is None else locked * 1e6
     (reference,) = waveform.need(waves, "iref")
     figures["startup_ns"] = lock.startup_time(time, reference, en_rise, REFERENCE_CURRENT) * 1e9

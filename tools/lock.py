@@ -1,6 +1,8 @@
 """Loop lock: ring periods, phase against the reference, lock and start-up times."""
 import numpy as np
 
+from tools.waveform import crossings
+
 PERIOD = 10e-9
 PERIOD_TOLERANCE = 20e-12
 PHASE_TOLERANCE = 75e-12
@@ -18,6 +20,31 @@ def phases(ref_edges, ring_edges):
     after = ref_edges[index]
     nearest = np.where(ring_edges - before < after - ring_edges, before, after)
     return ring_edges - nearest
+
+
+def final_phase(ref_edges, ring_edges):
+    """Mean phase of the last ten ring edges against the reference, ring late positive."""
+    if len(ring_edges) < FINAL_EDGES:
+        raise ValueError(f"only {len(ring_edges)} ring edges, {FINAL_EDGES} needed for the final phase")
+    return float(np.mean(phases(ref_edges, ring_edges)[-FINAL_EDGES:]))
+
+
+def first_pump_pulse(time, up, down, after, level):
+    """Direction ('up' or 'down') and width of the first pump pulse that starts after a time."""
+    starts = []
+    for name, value in (("up", up), ("down", down)):
+        rises = crossings(time, value, level, "rise")
+        falls = crossings(time, value, level, "fall")
+        rises = rises[rises > after]
+        if len(rises):
+            ends = falls[falls > rises[0]]
+            if len(ends) == 0:
+                raise ValueError(f"the first {name} pulse never ends")
+            starts.append((rises[0], name, ends[0] - rises[0]))
+    if not starts:
+        raise ValueError("no pump pulse after the release")
+    _, name, width = min(starts)
+    return name, float(width)
 
 
 def lock_faults(ref_edges, ring_edges, start, stop):

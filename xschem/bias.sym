@@ -32,5 +32,8 @@ T {vbp} 75 -44 0 1 0.2 0.2 {}
 B 5 97.5 -22.5 102.5 -17.5 {name=vbn dir=out}
 L 4 80 -20 100 -20 {}
 T {vbn} 75 -24 0 1 0.2 0.2 {}
+B 5 97.5 -2.5 102.5 2.5 {name=itrack dir=out}
+L 4 80 0 100 0 {}
+T {itrack} 75 -4 0 1 0.2 0.2 {}
 T {@symname} -40 -80 0 0 0.25 0.25 {}
 T {@name} -40 65 0 0 0.2 0.2 {}

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -100 -110 100 -110 100 110 -100 110 -100 -110 {}
+P 4 5 -100 -110 100 -110 100 130 -100 130 -100 -110 {}
 L 4 -120 -90 -100 -90 {}
 B 5 -122.5 -92.5 -117.5 -87.5 {name=vdda dir=inout}
 T {vdda} -95 -96 0 0 0.2 0.2 {}
@@ -39,4 +39,7 @@ L 4 -120 90 -100 90 {}
 B 5 -122.5 87.5 -117.5 92.5 {name=ils dir=inout}
 T {ils} -95 84 0 0 0.2 0.2 {}
 T {@symname} 0 -140 0 0 0.3 0.3 {hcenter=true}
-T {@name} 0 115 0 0 0.3 0.3 {hcenter=true}
+L 4 -120 110 -100 110 {}
+B 5 -122.5 107.5 -117.5 112.5 {name=itrack dir=inout}
+T {itrack} -95 104 0 0 0.2 0.2 {}
+T {@name} 0 135 0 0 0.3 0.3 {hcenter=true}

@@ -1,0 +1,129 @@
+#!/usr/bin/env python3
+"""Benches that start locked."""
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from tools import benchpost, coarse, waveform  # noqa: E402
+
+BENCHES = ("sweep", "dnl", "toggle", "power")
+
+# Coarse run: the hold, then twelve frames of settling from the table preset
+COARSE_STOP_NS = 640
+RELEASE_NS = 162.0
+
+COARSE_CONTROL = """.control
+set wr_singlescale
+set wr_vecnames
+save v(xdut.xlpf.mid) v(xdut.vctrl) v(ref) v(xdut.b0)
+tran 50p {stop}n uic
+wrdata coarse.txt v(xdut.xlpf.mid) v(xdut.vctrl) v(ref) v(xdut.b0)
+.endc
+"""
+
+TABLE_PRESET = ".include $ROOT/benches/preset.spice"
+REF_SHIFT = ".param ref_shift = 0"
+
+# The benches drive en, oe and code through kit buffers
+KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+
+
+class RunError(RuntimeError):
+    pass
+
+
+def inline(text):
+    """Text with every project include written out, so that $ROOT inside them is resolved too."""
+    def expand(match):
+        return inline((ROOT / match.group(1)).read_text())
+    text = re.sub(r"^\.include \$ROOT/(\S+)$", expand, text, flags=re.M)
+    return text.replace("$ROOT/build/lapctl.vvp", "./lapctl.vvp").replace("$ROOT", str(ROOT))
+
+
+def compose(deck, header, netlist):
+    """The bench deck with the models and cells of this corner, and the project's files inline."""
+    title, body = deck.split("\n", 1)
+    return f"{title}\n.include {header}\n.include {KIT_CELLS}\n.include {netlist}\n{inline(body)}\n"
+
+
+def with_shift(text, value):
+    """The composed deck with the fixture's reference shift set to value, a number or an expression."""
+    if text.count(REF_SHIFT) != 1:
+        raise RunError("the fixture does not define the reference shift once")
+    return text.replace(REF_SHIFT, f".param ref_shift = {value}")
+
+
+def simulate(folder, name, text, stop_ns, waves_name):
+    """Run one deck in ngspice and return its waves, failing on any error or a short run."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log = folder / f"{name}.log"
+    print(f"settled: running {deck.name}", file=sys.stderr, flush=True)
+    with open(log, "w") as stream:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    errors = [line for line in log.read_text().splitlines() if re.match(r"\s*(Error|ERROR)\b", line)]
+    if result.returncode != 0 or errors:
+        raise RunError(f"{deck.name}: ngspice exit {result.returncode}; " + "; ".join(errors[:3]))
+    waves = waveform.load(folder / waves_name)
+    if waves["time"][-1] < (stop_ns - 1.0) * 1e-9:
+        raise RunError(f"{deck.name} stopped at {waves['time'][-1] * 1e9:.1f} ns, short of {stop_ns} ns")
+    return waves
+
+
+def run(bench, folder, header, netlist, vdd):
+    deck = (ROOT / "benches" / f"{bench}.sp").read_text()
+
+    # d_cosim takes the logic image by a short path
+    image = folder / "lapctl.vvp"
+    if not image.exists():
+        image.symlink_to(ROOT / "build" / "lapctl.vvp")
+    if TABLE_PRESET not in deck:
+        raise RunError(f"benches/{bench}.sp does not include the table preset")
+
+    # coarse run from the table preset and reference shift
+    coarse_deck = re.sub(r"\.control.*?\.endc\n", COARSE_CONTROL.format(stop=COARSE_STOP_NS), deck, flags=re.S)
+    text = with_shift(compose(coarse_deck, header, netlist), "{ref_shift_table}")
+    waves = simulate(folder, "coarse", text, COARSE_STOP_NS, "coarse.txt")
+    start = coarse.start_point(waves, RELEASE_NS * 1e-9, vdd)
+
+    # measured run from the coarse run's filter voltages, with the reference aligned to the ring
+    vctrl = start["preset_vctrl_v"]
+    mid = start["preset_mid_v"]
+    line = (f".ic v(xdut.vctrl)={vctrl:.5f} v(xdut.xlpf.mid)={mid:.5f} "
+            f"v(xdut.xlpf.xc1.1)={mid:.5f} v(xdut.xlpf.xc2.1)={vctrl:.5f}")
+    text = with_shift(compose(deck.replace(TABLE_PRESET, line), header, netlist), f"{start['ref_shift_ps']:.1f}e-12")
+    stop_ns = float(re.search(r"^tran \S+ (\S+)n uic", deck, re.M).group(1))
+    simulate(folder, "measured", text, stop_ns, "waves.txt")
+    figures = benchpost.run(bench, folder, ROOT / "benches" / "stim", vdd)
+    return {**start, **figures}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: settled.py {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"settled: signoff environment incomplete: {error}", file=sys.stderr)
+        return 1
+    try:
+        figures = run(argv[1], folder, header, netlist, vdd)
+    except (RunError, benchpost.BenchError, waveform.WaveformError, ValueError, OSError) as error:
+        print(f"settled: {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

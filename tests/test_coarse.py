@@ -1,0 +1,77 @@
+"""Filter preset from a coarse run, on signals with known answers."""
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from tools import coarse, waveform  # noqa: E402
+
+VDD = 1.2
+RELEASE = 162e-9
+
+
+def square(time, rises, width):
+    phase = np.zeros_like(time, dtype=bool)
+    for rise in rises:
+        phase |= (time >= rise) & (time < rise + width)
+    return np.where(phase, VDD, 0.0)
+
+
+def coarse_waves(start=0.30, lost=0.010, locked=0.32, ring_period=10e-9, stop=640e-9, delay=0.8e-9,
+                 phase=-0.1e-9, shift=0.0, early=0.0):
+    """A coarse run whose reference moved by shift after the release, and whose ring starts
+    delay after the release, then runs at phase plus an error early that decays over edges."""
+    time = np.arange(0, stop, 2e-12)
+    mid = np.where(time < 5e-9, start - lost * time / 5e-9, start - lost)
+    settling = time > RELEASE
+    mid = np.where(settling, locked + (start - lost - locked) * np.exp(-(time - RELEASE) / 60e-9), mid)
+    ref = 2e-9 + 10e-9 * np.arange(70)
+    ref = np.where(ref > RELEASE + 1e-9, ref + shift, ref)
+    count = np.arange(1, np.sum(ref >= RELEASE))
+    ring = RELEASE + shift + ring_period * count + phase + early * np.exp(-(count - coarse.ALIGNED_EDGE) / 3.0)
+    ring = np.concatenate([[RELEASE + delay], ring])
+    return {"time": time, "v(xdut.xlpf.mid)": mid, "v(xdut.vctrl)": mid + 0.002,
+            "v(ref)": square(time, ref, 5e-9), "v(xdut.b0)": square(time, ring, 5e-9)}
+
+
+def test_preset_adds_back_the_drop_before_release():
+    preset = coarse.start_point(coarse_waves(), RELEASE, VDD)
+    assert preset["hold_drop_v"] == pytest.approx(0.010, abs=1e-4)
+    assert preset["locked_mid_v"] == pytest.approx(0.32, abs=1e-3)
+    assert preset["preset_mid_v"] == pytest.approx(0.33, abs=1e-3)
+    assert preset["preset_vctrl_v"] == pytest.approx(0.332, abs=1e-3)
+
+
+def test_a_filter_that_gained_voltage_is_preset_lower():
+    preset = coarse.start_point(coarse_waves(lost=-0.020, locked=0.45), RELEASE, VDD)
+    assert preset["hold_drop_v"] == pytest.approx(-0.020, abs=1e-4)
+    assert preset["preset_mid_v"] == pytest.approx(0.43, abs=1e-3)
+
+
+def test_reference_shift_corrects_the_early_phase_error():
+    start = coarse.start_point(coarse_waves(delay=0.8e-9, phase=-0.1e-9, shift=1.0e-9, early=0.15e-9),
+                               RELEASE, VDD)
+    assert start["release_delay_ps"] == pytest.approx(800, abs=2)
+    assert start["locked_phase_ps"] == pytest.approx(-100, abs=2)
+    assert start["early_phase_ps"] == pytest.approx(50, abs=2)
+    assert start["ref_shift_ps"] == pytest.approx(1150, abs=3)
+    start = coarse.start_point(coarse_waves(phase=0.25e-9, shift=0.6e-9, early=-0.2e-9), RELEASE, VDD)
+    assert start["ref_shift_ps"] == pytest.approx(400, abs=3)
+
+
+def test_unlocked_coarse_run_fails():
+    with pytest.raises(ValueError, match="not locked"):
+        coarse.start_point(coarse_waves(ring_period=10.05e-9), RELEASE, VDD)
+
+
+def test_short_coarse_run_and_missing_node_fail():
+    with pytest.raises(ValueError, match="too soon"):
+        coarse.start_point(coarse_waves(stop=200e-9), RELEASE, VDD)
+    waves = coarse_waves()
+    del waves["v(xdut.xlpf.mid)"]
+    with pytest.raises(waveform.WaveformError):
+        coarse.start_point(waves, RELEASE, VDD)
