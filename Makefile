@@ -51,6 +51,35 @@ sweep: all
 kvco: all
 	for corner in $(CORNERS); do signoff sim signoff/dator.toml kvco --corner $$corner || exit 1; done
 
+# drawn core: LVS netlists without the wire estimates that the layout replaces,
+# the Magic script that draws ring and bias, and the picture of the result
+.PHONY: layout lvs-netlists core-png
+
+LVS_CELLS := ring bias
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+lvs-netlists: $(LVS_CELLS:%=$(BUILD)/lvs/%.spice)
+
+$(BUILD)/lvs/%.spice: xschem/%.sch xschem/*.sch xschem/*.sym
+	@mkdir -p $(BUILD)/lvs $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --preinit 'set top_is_subckt 1' \
+		--tcl 'set undo_type memory; set lvs_ignore 1' -o $(abspath $(BUILD)/lvs) $*.sch >$(abspath $(BUILD)/lvs/$*.log) 2>&1
+	@grep -Eq '^\.subckt $* ' $@ || { echo "LVS netlist of $* has no .subckt $*"; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "LVS netlist of $* misses a symbol"; exit 1; }
+
+layout: lvs-netlists $(BUILD)/layout/ring.gds $(BUILD)/layout/bias.gds
+
+# Magic exits with 0 after a Tcl error, so the log must show the script's last step
+$(BUILD)/layout/ring.gds $(BUILD)/layout/bias.gds &: layout/core.tcl
+	@mkdir -p $(BUILD)/layout
+	rm -f $(BUILD)/layout/ring.gds $(BUILD)/layout/bias.gds
+	LAYOUT_DIR=$(abspath $(BUILD)/layout) magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl \
+		</dev/null >$(BUILD)/layout/magic.log 2>&1
+	@grep -q '^core: done' $(BUILD)/layout/magic.log || { grep -i error $(BUILD)/layout/magic.log; exit 1; }
+
+core-png: layout
+	klayout -zz -r layout/png.py -rd gds_dir=$(BUILD)/layout -rd png=doc/img/core.png
+
 # ring and bias sweep and the loop bench at the crossed corners, outside CI
 CROSSINGS := ss_hot_low ss_cold_high ff_cold_low ff_hot_low tt_passive_wcs tt_passive_bcs
 CROSSINGS_OUT ?= $(BUILD)/crossings
@@ -70,7 +99,7 @@ review-runs: all
 	signoff sim signoff/dator.toml endrop --corner tt
 	signoff sim signoff/dator.toml enpulse --corner tt
 
-signoff: all
+signoff: all layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 # build, unit tests, sign-off, then what is still open
