@@ -120,8 +120,7 @@ def main(argv):
     except (RunError, benchpost.BenchError, waveform.WaveformError, ValueError, OSError) as error:
         print(f"settled: {argv[1]}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    benchpost.print_figures(figures)
     return 0
 
 

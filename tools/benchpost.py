@@ -258,6 +258,12 @@ BENCHES = {
 }
 
 
+def print_figures(figures):
+    """Print figures as the 'name = number' lines that signoff reads."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def run(bench, folder, schedule_folder, vdd):
     schedule = json.loads(pathlib.Path(schedule_folder, f"{bench}.json").read_text())
     waves = waveform.load(pathlib.Path(folder, "waves.txt"))
@@ -281,8 +287,7 @@ def main(argv):
     except (BenchError, waveform.WaveformError, ValueError, OSError) as error:
         print(f"benchpost: {bench}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

@@ -3,6 +3,8 @@ import math
 
 import numpy as np
 
+from tools import waveform
+
 
 class LoopError(ValueError):
     pass
@@ -11,27 +13,12 @@ class LoopError(ValueError):
 def read_table(path, scale):
     """Columns of a wrdata table written with wr_singlescale and wr_vecnames, by name."""
     try:
-        with open(path) as stream:
-            header = stream.readline().split()
-            rows = [line.split() for line in stream if line.strip()]
-    except OSError as error:
-        raise LoopError(f"{path}: {error}") from None
-    if not header or header[0].lower() != scale:
-        raise LoopError(f"{path}: the first column is not {scale}")
-    table = []
-    for number, fields in enumerate(rows, start=2):
-        if len(fields) != len(header):
-            raise LoopError(f"{path}:{number}: {len(fields)} fields, the header has {len(header)}")
-        try:
-            table.append([float(field) for field in fields])
-        except ValueError as error:
-            raise LoopError(f"{path}:{number}: {error}") from None
-    if len(table) < 2:
-        raise LoopError(f"{path}: fewer than two rows")
-    data = np.array(table)
-    if not np.all(np.isfinite(data)):
+        table = waveform.load(path, scale)
+    except (waveform.WaveformError, OSError) as error:
+        raise LoopError(str(error)) from None
+    if not all(np.all(np.isfinite(column)) for column in table.values()):
         raise LoopError(f"{path}: a value is not finite")
-    return {name.lower(): data[:, column] for column, name in enumerate(header)}
+    return table
 
 
 def finite(name, values):

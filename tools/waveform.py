@@ -6,10 +6,11 @@ class WaveformError(ValueError):
     pass
 
 
-def load(path):
+def load(path, scale="time"):
     """Read a wrdata file written with wr_singlescale and wr_vecnames.
 
-    Returns a dict from vector name to array; the time axis is under 'time'.
+    Returns a dict from vector name to array; the scale (time, or frequency for an
+    .ac run) is under its own name.
     """
     with open(path) as stream:
         header = stream.readline().split()
@@ -30,10 +31,10 @@ def load(path):
         raise WaveformError(f"{path}: fewer than two samples")
     data = np.array(rows)
     names = [name.lower() for name in header]
-    if names[0] != "time":
-        raise WaveformError(f"{path}: first column is {header[0]}, not time")
+    if names[0] != scale:
+        raise WaveformError(f"{path}: first column is {header[0]}, not {scale}")
     if np.any(np.diff(data[:, 0]) < 0):
-        raise WaveformError(f"{path}: time runs backwards")
+        raise WaveformError(f"{path}: {scale} runs backwards")
     return {name: data[:, column] for column, name in enumerate(names)}
 
 
