@@ -71,9 +71,11 @@ Pins
 Characteristics
 ---------------
 
-All figures are from transistor simulations of the schematic at the typical corner
-(tt, 1.2 V, 27 C) unless a column says otherwise. The README gives every corner and
-names the runs. The ring is not drawn yet, and there is no model yet.
+All figures are from transistor simulations of the schematic, with an estimated
+3 fF of wire on every ring node, at the typical corner (tt, 1.2 V, 27 C) unless a
+column says otherwise. They come from run F, which the README names with every
+corner. The drawn ring and bias are judged on their own, and there is no model
+yet.
 
 .. list-table::
    :header-rows: 1
@@ -82,43 +84,41 @@ names the runs. The ring is not drawn yet, and there is no model yet.
      - Value
      - Condition
    * - LSB
-     - 151.49 ps
-     - least-squares slope over codes 0 to 127
+     - 151.62 ps (151.51 at ss_cold, 151.52 at ff_hot)
+     - least-squares slope over 21 codes from 0 to 127
    * - Offset
-     - 293.9 ps
+     - 292.6 ps (554.5 at ss_cold, 179.5 at ff_hot)
      - intercept of the same fit, untrimmed
    * - Endpoint INL
-     - 0.226 LSB
-     - codes 0, 4, ..., 124, 127
+     - 0.209 LSB
+     - the 21 codes of the sweep
    * - DNL
-     - 0.293 LSB
+     - 0.333 LSB (0.164 at ss_cold)
      - codes 16 to 50, across the first lap boundary
    * - Lock time
-     - 1.41 µs (tt), 2.14 µs (ss_cold), 1.78 µs (ff_hot)
+     - 0.94 µs (tt), 1.39 µs (ss_cold), 1.05 µs (ff_hot)
      - from ``en`` rising, filter discharged
    * - Pump reference start-up
-     - 6.4 ns (tt), 8.8 ns (ss_cold), 4.9 ns (ff_hot)
+     - 6.4 ns (tt), 8.9 ns (ss_cold), 5.0 ns (ff_hot)
      - to 90% of the final current
    * - First pulse after ``oe`` toggles
-     - 0.079 LSB
+     - 0.166 LSB (0.086 at ss_cold)
      - code 100, against the burst's last pulse
    * - Analog power
-     - 347.5 µW
+     - 343.1 µW
      - locked, code 64, 1.2 V, 27 C
-   * - Pulse off after ``en`` falls
-     - 0.25 ns
-     - code 100, pulse open
+   * - Loop phase margin
+     - 55.1 degrees (59.5 at ss_cold, 53.0 at ff_hot)
+     - loop bench, with the bias lag and the sampling delay
    * - Transistors
-     - 584 MOS
+     - 599 MOS
      - seven analog cells; the lap controller is logic
    * - Frame rate
      - 25 MS/s
      - 100 MHz reference, four periods a frame
 
-At ss_cold and ff_hot the loop is still settling when the benches start measuring,
-so the transfer figures there are not yet signed off. Over later frames of the same
-runs the LSB is 151.52 ps at ss_cold and 151.39 ps at ff_hot, with offsets of 502 ps
-and 206 ps.
+At ff_hot the DNL and toggle benches found the loop still settling in their
+measured windows, so those figures are not signed off there.
 
 Curves
 ------
@@ -127,13 +127,15 @@ The plots are drawn by ``tools/plots.py`` from the runs named in the README.
 
 .. figure:: img/transfer.png
 
-   Pulse width and endpoint INL against code at tt (sweep bench, schematic).
+   Pulse width and endpoint INL against code at each corner (sweep bench, run F,
+   schematic).
 
 .. figure:: img/dnl.png
 
-   DNL over codes 16 to 50 at tt (dnl bench, schematic).
+   DNL over codes 16 to 50 at tt, ss_cold and mismatch sample 2 (dnl bench, run F,
+   schematic).
 
 .. figure:: img/lock.png
 
    Control voltage while the loop locks from a discharged filter at tt, ``en``
-   rising at 0.1 µs (lock bench, schematic).
+   rising at 0.1 µs (lock bench, run F, schematic).

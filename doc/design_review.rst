@@ -27,10 +27,11 @@ come.
        term: replica-matched starving currents, a close path of identical
        inverting stages around symmetric gates, equal mux loads and tap wires.
      - Now: the dnl bench at every corner and in four fixed-seed mismatch samples at
-       tt (rows dnl and dnl_mismatch), and the sweep's endpoint INL. Still open:
-       only tt nominal is locked in the bench's window (R7), so the rows are
-       listed. To come: the model bench, which prints each budget term per corner
-       with even and odd steps apart.
+       tt (rows dnl and dnl_mismatch), and the sweep's endpoint INL. DNL is 0.333
+       and 0.164 LSB at tt and ss_cold and 0.455 LSB in mismatch sample 2 (run F).
+       ff_hot and three samples are not locked in the window (R7), so the rows
+       are listed. To come: the model bench, which prints each budget term per
+       corner with even and odd steps apart.
    * - R2
      - With vctrl driving the starving gates directly, the ring spans 40 to
        100 MHz within 0.07 to 0.2 V, so Kvco is 300 to 900 MHz/V and the phase
@@ -39,10 +40,11 @@ come.
      - The replica bias turns vctrl into current linearly from near 0 V, so
        Kvco stays between 150 and 250 MHz/V and vctrl at lock between 0.25 and
        0.65 V at every corner.
-     - Now: ``make kvco`` runs ``benches/kvco.sp`` at each corner. Kvco at lock
-       is 191 MHz/V at tt and 208 at ff_hot but 81 at ss_cold, under the planned
-       150, with vctrl at lock 0.315, 0.350 and 0.475 V. Still open. To come: a
-       faster ring at ss_cold and the loop bench with the dynamic Kvco.
+     - Now: ``make kvco`` runs ``benches/kvco.sp`` at each corner and ``make
+       crossings`` at the crossed corners. With the wire estimate of R12, Kvco at
+       lock is 198, 120 and 188 MHz/V at tt, ss_cold and ff_hot, with vctrl at
+       lock 0.283, 0.405 and 0.280 V. Kvco at ss_cold is under the planned 150,
+       and the loop is designed for Icp times Kvco instead (R13).
    * - R3
      - Decoupling on vbn and vbp puts one or two poles at 28 to 70 MHz inside
        the loop, and a loop bench built on a static Kvco would not see them.
@@ -50,10 +52,12 @@ come.
      - No added decoupling on the bias rails, replica diodes of at least
        0.3 mS, bias poles above 100 MHz, and a loop bench that steps vctrl
        into ring and bias.
-     - Now: no added decoupling on ``vbn`` or ``vbp`` and doubled replica diodes
-       in the bias schematic. To come, with the loop bench: vctrl steps into ring
-       and bias, and an .ac run of vctrl to ``vbn`` and ``vbp`` with the ring as
-       load at each corner.
+     - Now: no added decoupling. ``benches/biaspole.sp``, an .ac run of the
+       bias with the held ring as load, puts every single-node pole between 119
+       and 465 MHz at tt, ss_cold and ff_hot, with replica diodes of 0.28 to
+       0.58 mS (0.28 at ff_hot, just under the aim). The loop bench steps vctrl
+       into ring and bias and fits a delay of 2.4 to 4.0 ns to the period's
+       response, which it includes in the phase margin.
    * - R4
      - en falls while a pulse is open. The lap controller resets, the held ring
        stops both clocks, force_low never comes, and the pulse stays high for
@@ -85,10 +89,10 @@ come.
      - A self-biased Vgs/R pump reference with start-up, at least 9 µA at
        ss_cold, settling budgeted at 0.5 µs with each corner's own R, C and
        Icp, and a start-up row for the reference.
-     - Now: the lock bench at every corner (rows lock and startup). The reference
-       starts in 6.4 ns at tt and 8.8 ns at ss_cold, but lock at ss_cold takes
-       2.14 µs, because Kvco there is 81 MHz/V (R2). Still open, and listed. To
-       come: the model bench's per-corner pump current.
+     - Now: the lock bench at every corner (rows lock and startup), and the
+       loop bench's pump run at every corner, 9.7 to 10.3 µA. Lock takes 0.94,
+       1.39 and 1.05 µs at tt, ss_cold and ff_hot (run F), and the reference starts
+       in 5.0 to 8.9 ns.
    * - R7
      - Benches that preset vctrl restart the ring with an unknown phase, so the
        lock check fails or widths drift across a sweep.
@@ -96,14 +100,16 @@ come.
      - Every bench that starts locked presets both filter capacitors, starts
        the ring at a known phase and checks that the loop is locked in its
        measured window.
-     - Now: every bench that starts locked presets both filter capacitors to the
-       corner's lock voltage, settles for eight frames after release and fails
+     - Now: every bench that starts locked runs its deck twice in separate
+       ngspice processes: a coarse run from the table preset, then the measured
+       run from the coarse run's filter voltages, with the reference edges after
+       the release moved so that the ring starts at its locked phase. The
+       measured window opens 2.5 frames after the release, and the bench fails
        unless every ring period is within 10 ns ± 20 ps and the phase within
-       75 ps of its final value over the measured window. The lock check has its
-       own unit tests. The plan's coarse run is not used, because a co-simulated
-       deck cannot run a second transient. Still open: eight frames of settling
-       are enough at tt, but not at ss_cold, at ff_hot or in mismatch samples,
-       whose rows are listed.
+       75 ps of its final value over it. In run F the sweep is locked at every
+       corner, and the DNL and toggle benches at tt and ss_cold, but not at
+       ff_hot (79 and 112 ps of phase wander), and the DNL bench only in one of
+       four mismatch samples, whose lock voltages move by up to 65 mV. Listed.
    * - R8
      - force_low, a clk0 register from 30 ns, falls only on the next frame's
        opening edge, so the reset-dominant latch misses the opening set.
@@ -134,6 +140,105 @@ come.
        because the whole circuit runs at about 20 CPU minutes per simulated
        microsecond rather than 8.
 
+The first circuit was then reviewed as a whole: its netlists, logic, benches and
+notes, and waveforms of schematic runs at every corner. Each finding below was
+checked against a run or the netlist values, and the plan carries each fix. Run F
+is the whole sign-off run that the README names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R11
+     - The PFD left reset with the ring. At ff_hot its DN flip-flop caught the
+       ring's first tap-0 edge, 0.75 ns after the reference, and pumped down
+       for a whole period, so the loop slipped and settled only after 1 µs, and
+       every bench that starts locked was unlocked in its window.
+     - serious
+     - The PFD leaves reset on the falling reference edge half a period before
+       the ring, so its first comparison is the releasing reference edge
+       against the ring's first edge, a short UP pulse.
+     - Now: ``pfd_hold`` in the lap controller, and a logic bench check of the
+       order at every release. The sweep prints the direction and width of the
+       first pump pulse after the release at every corner: UP at all three, but
+       1.31, 1.67 and 1.13 ns wide at tt, ss_cold and ff_hot (run F), over the
+       1 ns aim, because the ring's first edge comes 0.78 ns after the releasing
+       reference edge. Listed.
+   * - R12
+     - The ring nodes carried no wire. With 10% more node capacitance vctrl at
+       lock rose past the pump's range at ss_cold.
+     - serious
+     - An estimated 3 fF of wire on every ring node in the schematic until the
+       extracted layout replaces it, and vctrl at lock at most 0.5 V at ss_cold.
+     - Now: the wire estimate is in ``ring_stage`` (left out of LVS). vctrl at
+       lock is 0.283, 0.405 and 0.280 V at tt, ss_cold and ff_hot (kvco bench),
+       but 0.641 V at ss with 1.08 V and 125 C, listed. The drawn ring carries
+       3.57 fF a node and runs about 20% faster than the schematic with the
+       estimate, so the estimate is pessimistic.
+   * - R13
+     - Raising the converter gain until ss_cold reached 150 MHz/V would take tt
+       to about 354 MHz/V and its phase margin to 41 degrees.
+     - serious
+     - The loop is designed for Icp times Kvco, within 30% of tt at every
+       corner, with the pump current following the ring's control current.
+     - Now: the pump current is twice the sum of ``itrack``, a copy of the
+       ring's control current, and 2.5 µA from the reference. The product is
+       within 3% of tt at ff_hot but 36% low at ss_cold and 76% low at ss with
+       1.08 V and 125 C, because the converter's gain falls there (loop bench).
+       Listed.
+   * - R14
+     - CI took 95 minutes. Opening every window after 1 µs, the model run, the
+       loop bench, mismatch and the faults would add about 140 minutes.
+     - serious
+     - xtrtol=7, an aligned release with windows three frames after it, a
+       sweep of about 20 codes, a lock run no longer than it needs, the CPU
+       time of every bench per corner, and CI held to 40 minutes.
+     - Now: all of these, with a coarse run in every bench that starts locked
+       (design notes, Benches that start locked). The whole-circuit benches
+       cost about 360 CPU minutes with xtrtol=7, so CI takes about an hour on
+       eight cores, over the 40 minutes. Listed, with the xtrtol check, whose
+       DNL comparison moved by more than 0.02 LSB.
+   * - R15
+     - At ff_hot the loop settled at a phase of -360 ps, a pump imbalance of
+       about 3.6% answered by a DN pulse every period, with ripple on vctrl
+       just after every tap-0 edge.
+     - minor
+     - Balance the pump at the locked vctrl of every corner, and print the
+       locked phase.
+     - Now: up and down come from one PMOS diode, within 1.5% from 0.3 to 0.5 V
+       in DC, and within 2.5 to 4% in the loop bench's pump runs. The lock bench
+       prints the locked phase, -320, -336 and -269 ps at tt, ss_cold and ff_hot (run F), so
+       the imbalance that remains is not in the DC currents alone. Open.
+   * - R16
+     - The pump's dump follower is a feedback amplifier whose stability nothing
+       showed.
+     - minor
+     - Its loop is opened in the loop bench, which prints its phase margin.
+     - Now: the loop bench opens the follower in a copy of the pump; 87 to 91
+       degrees at every corner and crossing (row buffer_stability).
+   * - R17
+     - The leaf schematics were written by a Python generator as grids of
+       devices joined by labels.
+     - minor
+     - The schematics become the sources, the generators go, and the drawn
+       cells and every cell whose topology changes are redrawn with wires.
+     - Now: ``ring_stage``, ``ring``, ``bias``, ``cp`` and ``lpf`` are drawn
+       with wires in signal-flow order, with a size reason beside each device.
+       ``pfd``, ``mux`` and ``pulser`` keep their labelled layout.
+   * - R18
+     - Widths alternate by about 0.15 LSB between even and odd codes, and the
+       sweep's codes were all even but one.
+     - minor
+     - The sweep takes codes of both parities, and the model bench prints the
+       odd-even term per corner.
+     - Now: the sweep takes 21 codes, 9 even and 12 odd, with both sides of
+       each lap boundary. To come: the model bench.
+
 A second review of the plan found one more case. It is kept here with its status.
 
 .. list-table::
@@ -154,5 +259,8 @@ A second review of the plan found one more case. It is kept here with its status
      - The drawn ring and replica bias get a configuration of kind analog of
        their own, with DRC, LVS and the extracted netlist simulated, and the
        planted layout fault is attached to it.
-     - Not built yet: the layout does not exist. The configuration and the
-       planted layout fault are listed as open items in ``signoff/pending``.
+     - Now: ``signoff/core.toml`` judges the drawn ring and bias with the
+       kit's DRC, LVS and the core bench, and the planted layout fault, which
+       exchanges the A-tap labels of stages 16 and 17, fails its LVS. Exchanging
+       the A and B outputs of one stage is no fault at all, because both buffers
+       are identical and share their input.

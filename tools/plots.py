@@ -27,6 +27,8 @@ def runs(spec, bench):
     found = {}
     for folder in sorted(spec.joinpath(bench).glob("*")):
         log = folder / "post.log"
+        if not log.exists():
+            log = folder / "command.log"
         if log.exists():
             values = figures(log)
             if values:

@@ -17,62 +17,72 @@ ref ─► pfd ─► cp ─► lpf ─ vctrl ─► bias ─ vbp, vbn ─► ri
  │      └──────────── b0 (tap 0) ◄─────────────────────┤
  │                                                     └ a[32:0] ─► mux ─► pulser ─► pulse (20 fF)
  └► lapctl (ref, clk0 = b0, b11, b22) ◄─ code, oe, en
-        hold, sel_hi, sel_lo, pol, arm_open, arm_close, force_low, frame
+        hold, pfd_hold, sel_hi, sel_lo, pol, arm_open, arm_close, force_low, frame
 ```
 
 The lap controller `lapctl` is synthesisable SystemVerilog. It holds the ring
-until 16 reference periods after `en` rises, counts ring periods, captures the
+until 16 reference periods after `en` rises, releases the PFD half a reference
+period before the ring, counts ring periods, captures the
 code at 25 ns of each frame, sets the mux select and the closing polarity at
 30 ns, and arms the closing edge detector for the one ring period that holds the
 wanted edge.
 
 ## Results
 
-All figures come from the schematic, since no block is drawn yet, and none from the
-model, which is not built yet. Each names its run:
+The whole-circuit figures come from the schematic, with an estimated 3 fF of wire
+on every ring node. The ring and its replica bias are also drawn: their extracted
+netlist passes DRC and LVS and runs on its own in the core bench, but the
+whole-circuit benches do not use it yet. No figure comes from a model, which is
+not built yet. Each figure names its run:
 
-- A: `signoff sim` of the final benches at tt, on commit "Settle eight frames before
-  measuring" (sweep, dnl, toggle, power, and the review runs endrop and enpulse).
-- B: the whole `signoff run` of commit "Start every bench from a supply ramp", whose
-  lock and logic benches are the same as the final ones, but whose benches that start
-  locked settled for only six frames.
-- C: `make kvco` on commit "Robust operating point, shorter settling and lock runs",
-  with the same ring, bias and deck as the final ones.
+- F: the whole `signoff run signoff/dator.toml` of commit "Table presets that
+  include the hold's filter drop" (schematic).
+- K: the whole `signoff run signoff/core.toml` on the files of commit "Drawn core"
+  (extracted layout of ring and bias). It ended SIGNOFF PASS.
+- S: `make kvco` and `make crossings` runs of the ring and bias sweep and the loop
+  bench on the ring and bias of commit "Ring and bias for 3 fF of node wire"
+  (schematic).
 
 `signoff/pending` lists every row that is not met, with its reason.
 
-| Row | Limit | tt | ss_cold | ff_hot |
+| Row (run F, schematic) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| LSB (ps) | 146.955 to 156.045 | 151.49 (A) | not locked (B) | not locked (B) |
-| Offset (ps), reported | | 293.9 (A) | | |
-| Bad pulses of the sweep | 0 | 0 (A) | not locked (B) | not locked (B) |
-| INL of the transistor sweep (LSB) | 1 at tt | 0.226 (A) | | |
-| DNL, codes 16 to 50 (LSB) | 0.5 | 0.293 (A) | not locked (B) | not locked (B) |
-| DNL in four mismatch samples (LSB) | 0.5 | sample 1 not locked (B) | | |
-| Lock from a discharged filter (us) | 2.0 | 1.41 (B) | 2.14, unmet (B) | 1.78 (B) |
-| Pump reference start-up (ns) | 100 | 6.4 (B) | 8.8 (B) | 4.9 (B) |
-| First pulse after oe toggles (LSB) | 0.5 | 0.079 (A) | not locked (B) | not locked (B) |
-| Analog power at 1.2 V, 27 C (uW) | 400 | 347.5 (A) | | |
-| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 (B) | | |
-| Model INL, model against transistors, phase margin, logic slack and routing | | not built yet | | |
+| LSB (ps) | 146.955 to 156.045 | 151.62 | 151.51 | 151.52 |
+| Offset (ps), reported | | 292.6 | 554.5 | 179.5 |
+| Bad pulses of the sweep | 0 | 0 | 0 | 0 |
+| INL of the 21-code transistor sweep (LSB) | 1 at tt | 0.209 | 0.147 | 0.225 |
+| DNL, codes 16 to 50 (LSB) | 0.5 | 0.333 | 0.164 | not locked in its window |
+| DNL in four mismatch samples at tt (LSB) | 0.5 | sample 2: 0.455; samples 1, 3, 4 not locked | | |
+| Lock from a discharged filter (us) | 2.0 | 0.94 | 1.39 | 1.05 |
+| Pump reference start-up (ns) | 100 | 6.4 | 8.9 | 5.0 |
+| Locked phase, ring against ref (ps), reported | | -320 | -336 | -269 |
+| First pulse after oe toggles (LSB) | 0.5 | 0.166 | 0.086 | not locked in its window |
+| Loop phase margin (deg) | 45 | 55.1 | 59.5 | 53.0 |
+| Dump follower phase margin (deg) | 45 | 87.2 | 87.2 | 90.9 |
+| Analog power at 1.2 V, 27 C (uW) | 400 | 343.1 | | |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | |
+| Model INL, model against transistors, logic slack and routing | | not built yet | | |
 
-"Not locked" means that the bench found the loop still settling in its measured
-window, so it printed no figure. The benches start the ring from a preset filter
-eight frames before that window, which is enough at tt. At ss_cold the loop settles
-by about 0.6 µs, because Kvco there is 81 MHz/V, and at ff_hot the control voltage
-drops 80 mV when the ring is released and the loop slips cycles until about 1 µs.
-Both times fall after the eight-frame window opens, at about 0.5 µs, so both corners
-are listed as open. They were not run again with eight frames. Measured over later frames of the
-run B waveforms, the LSB is 151.52 ps at ss_cold and 151.39 ps at ff_hot with no bad
-pulse, but those windows are not the benches' own.
+"Not locked in its window" means that the bench found the loop still settling in
+its measured window, so it printed no figure, and the row is listed as open.
 
-| Ring and bias sweep (run C) | tt | ss_cold | ff_hot |
+| Drawn core alone (run K, extracted) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Ring frequency at vctrl = 0 (MHz) | 40.2 | 30.1 | 35.3 |
-| vctrl at lock (V) | 0.315 | 0.475 | 0.350 |
-| Kvco at lock (MHz/V), planned 150 to 250 | 191 | 81 | 208 |
+| Largest A-tap step error (LSB), limit 0.5 | 0.130 | 0.197 | 0.221 |
+| vctrl for a 10 ns period (V) | 0.196 | 0.300 | 0.175 |
 
-![Pulse width and endpoint INL against code at tt](doc/img/transfer.png)
+| Ring, bias and loop (runs S and F, schematic) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| vctrl at lock (V), planned 0.25 to 0.5 | 0.283 | 0.405 | 0.280 |
+| Kvco at lock (MHz/V), planned 150 to 250 | 198 | 120 | 188 |
+| Pump current at lock (uA) | 9.72 | 10.20 | 10.26 |
+| Icp times Kvco against tt, planned within 30% | 0 | -36% | -3% |
+| Loop phase margin (deg), limit 45 | 55.1 | 59.5 | 53.0 |
+| Dump follower phase margin (deg), limit 45 | 87.2 | 87.2 | 90.9 |
+
+The crossed corners and their failures are in the design notes.
+
+![Pulse width and endpoint INL against code](doc/img/transfer.png)
 
 ## Ports
 
@@ -92,8 +102,8 @@ pulse, but those windows are not the benches' own.
 
 The machine needs the IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`),
 ngspice 45 with its XSPICE code models and the Icarus Verilog co-simulation
-library (`ivlng`), Icarus Verilog, xschem, Python 3 with the packages in
-`requirements.txt`, and `signoff`.
+library (`ivlng`), Icarus Verilog, xschem, Magic and KLayout for the drawn core,
+Python 3 with the packages in `requirements.txt`, and `signoff`.
 
 `signoff` is the project's sign-off tool and must be installed. Its last line is
 its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
@@ -108,17 +118,21 @@ Run the tests (build, unit tests, every sign-off configuration, then the open it
     python3 -m pip install -r requirements.txt && make check
 
 `make` alone builds the xschem netlists and the Icarus image of the lap controller
-into `build/`. `make kvco` runs the vctrl sweep of ring and bias at each corner.
+into `build/`, and `make layout` draws the ring and bias. `make kvco` runs the vctrl
+sweep of ring and bias at each corner, and `make crossings` runs it and the loop
+bench at the crossed corners. `python3 tools/plots.py RUN/spec doc/img` redraws the
+datasheet's plots from a sign-off run folder.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| xschem | leaf cells, one schematic and symbol each, and the scripts that wrote them |
+| xschem | leaf cells, one schematic and symbol each |
 | netlist | `dator.spice` above the leaves, the lap controller's co-simulation wrapper |
 | rtl | `lapctl.sv` |
-| benches | ngspice decks, the bench fixture and the generated stimulus |
+| benches | ngspice decks, the command benches, the bench fixture, the generated stimulus and the crossed corners |
 | tools | measurement code that the benches call |
 | tests | unit tests, the logic bench, cases/, fixtures/, faults/ |
-| signoff | `dator.toml`, the locked limits, `pending` |
+| layout | the Magic script of the drawn core and its picture's generator |
+| signoff | `dator.toml`, `core.toml`, the locked limits, `pending` |
 | doc | design review, design notes, datasheet, img/ |
