@@ -602,6 +602,14 @@ Layout rules around small devices
    and 0.28 µm devices need dog-bone contacts, and every bus is at least 0.8 µm
    long for M2.d.
 
+A planted power fault that stopped the loop
+   The first planted circuit fault drew the dump follower's tail with m=40
+   instead of m=4, about 108 µW more from ``vdda``. With it the power bench's
+   coarse run did not lock, so the power row gave no value instead of failing,
+   and signoff does not count that as a catch (run F). The fault was withdrawn
+   and is listed as open until a slip that burns current away from the loop is
+   chosen.
+
 A planted fault that LVS cannot see
    The A and B buffers of a stage are identical and share their input, so
    exchanging their outputs gives the same netlist, and netgen reported a match.
