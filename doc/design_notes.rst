@@ -265,7 +265,10 @@ costs a coarse run of 640 ns and its measured run. The whole circuit costs about
 
 The dnl samples 3 and 4 stopped after their coarse runs (7 minutes each). The
 whole configuration took about 360 CPU minutes of ngspice before its faults, and
-the run took about 80 minutes on eight cores, with other runs sharing the machine for its first half. Every transistor bench exceeds its line of
+the run took about 70 minutes on eight cores, with other runs sharing the machine for its first half.
+The whole ``.ci/run`` on a clean clone of commit "Withdraw the planted power fault"
+took 58 minutes on eight cores: the drawn core's configuration about 4 minutes, the
+whole-circuit configuration 53. Every transistor bench exceeds its line of
 the plan's CPU table, which assumed the speed of a plain ring.
 
 Ring and bias sweep

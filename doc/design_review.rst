@@ -200,8 +200,8 @@ is the whole sign-off run that the README names.
        time of every bench per corner, and CI held to 40 minutes.
      - Now: all of these, with a coarse run in every bench that starts locked
        (design notes, Benches that start locked). The whole-circuit benches
-       cost about 360 CPU minutes with xtrtol=7, so CI takes about an hour on
-       eight cores, over the 40 minutes. Listed, with the xtrtol check, whose
+       cost about 360 CPU minutes with xtrtol=7, and ``.ci/run`` took 58 minutes
+       on eight cores on a clean clone, over the 40 minutes. Listed, with the xtrtol check, whose
        DNL comparison moved by more than 0.02 LSB.
    * - R15
      - At ff_hot the loop settled at a phase of -360 ps, a pump imbalance of
