@@ -195,10 +195,11 @@ def lock_figures(waves, schedule, vdd):
     if at_enable > EN_VCTRL_LIMIT:
         raise BenchError(f"vctrl is {at_enable * 1e3:.1f} mV when en rises, above 10 mV")
     stop = time[-1]
-    locked = lock.lock_time(en_rise, edges(waves, "v(ref)", vdd), edges(waves, "v(xdut.b0)", vdd), stop)
-    figures = {"vctrl_at_enable_mv": at_enable * 1e3, "vctrl_final_v": float(vctrl[-1])}
+    ref = edges(waves, "v(ref)", vdd)
     ring = edges(waves, "v(xdut.b0)", vdd)
-    figures["locked_phase_ps"] = lock.final_phase(edges(waves, "v(ref)", vdd), ring) * 1e12
+    locked = lock.lock_time(en_rise, ref, ring, stop)
+    figures = {"vctrl_at_enable_mv": at_enable * 1e3, "vctrl_final_v": float(vctrl[-1])}
+    figures["locked_phase_ps"] = lock.final_phase(ref, ring) * 1e12
     figures["lock_us"] = (stop - en_rise) * 1e6 if locked is None else locked * 1e6
     (reference,) = waveform.need(waves, "iref")
     figures["startup_ns"] = lock.startup_time(time, reference, en_rise, REFERENCE_CURRENT) * 1e9
