@@ -8,7 +8,7 @@ BUILD := build
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists logic logic-bench stimulus test sweep kvco crossings review-runs signoff check clean
+.PHONY: all netlists logic logic-bench stimulus test sweep kvco crossings presets review-runs signoff check clean
 
 all: netlists logic
 
@@ -91,6 +91,14 @@ crossings: all
 		done; \
 	done
 
+# coarse runs of every bench that starts locked, stored so that CI can skip them
+PRESETS_OUT ?= $(BUILD)/presets
+
+presets: all layout
+	signoff sim benches/presets.toml preset_sweep preset_dnl preset_toggle preset_power \
+		--out $(PRESETS_OUT)
+	$(PYTHON) tools/presets.py $(PRESETS_OUT)/spec benches/presets.json
+
 # every configuration in signoff/, whole
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -99,8 +107,14 @@ review-runs: all
 	signoff sim signoff/dator.toml endrop --corner tt
 	signoff sim signoff/dator.toml enpulse --corner tt
 
+SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
+
+# Run the configurations side by side, because the drawn core's short run then hides in the long one
 signoff: all layout
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@$(MAKE) --no-print-directory -j$(words $(CONFIGS)) --output-sync=target $(SIGNOFF_RUNS)
+
+signoff-%:
+	signoff run signoff/$*.toml
 
 # build, unit tests, sign-off, then what is still open
 check: test signoff

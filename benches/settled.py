@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
 """Benches that start locked."""
+import hashlib
+import json
 import os
 import pathlib
 import re
@@ -16,6 +18,7 @@ BENCHES = ("sweep", "dnl", "toggle", "power")
 # Coarse run: the hold, then twelve frames of settling from the table preset
 COARSE_STOP_NS = 640
 RELEASE_NS = 162.0
+COARSE_RUNS = 3
 
 COARSE_CONTROL = """.control
 set wr_singlescale
@@ -33,8 +36,45 @@ REF_SHIFT = ".param ref_shift = 0"
 KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 
 
+# Starting points of earlier coarse runs (make presets), by the fingerprint of their decks
+PRESETS = ROOT / "benches" / "presets.json"
+
+# Logic sources that the co-simulated image is built from
+LOGIC_SOURCES = ("rtl/lapctl.sv", "netlist/lapctl_cosim.sv")
+
+
 class RunError(RuntimeError):
     pass
+
+
+def fingerprint(text, header, netlist):
+    """Digest of a coarse deck and of everything that it reads, without comment lines and paths."""
+    digest = hashlib.sha256()
+    text = text.replace(str(header), "$HEADER").replace(str(netlist), "$NETLIST").replace(str(ROOT), "$ROOT")
+    parts = [text, pathlib.Path(header).read_text(), pathlib.Path(netlist).read_text(), KIT_CELLS.read_text()]
+    parts += [(ROOT / name).read_text() for name in LOGIC_SOURCES]
+    init = pathlib.Path(os.environ.get("SPICE_USERINIT_DIR", "/nonexistent"), ".spiceinit")
+    parts.append(init.read_text().replace(str(ROOT), "$ROOT") if init.exists() else "")
+    for part in parts:
+        lines = [line for line in part.splitlines() if not line.startswith("*")]
+        digest.update(hashlib.sha256("\n".join(lines).encode()).digest())
+    return digest.hexdigest()
+
+
+def stored_start(key, presets=PRESETS):
+    """Starting point that an earlier coarse run of the same deck left, or None."""
+    if not presets.exists():
+        return None
+    try:
+        table = json.loads(presets.read_text())
+        entry = table["starts"].get(key)
+    except (json.JSONDecodeError, KeyError, AttributeError) as error:
+        raise RunError(f"{presets.name} is not a table of starting points: {error}") from error
+    if entry is None:
+        return None
+    if not isinstance(entry.get("start"), dict) or "ref_shift_ps" not in entry["start"]:
+        raise RunError(f"{presets.name}: the entry for this deck has no starting point")
+    return entry["start"]
 
 
 def inline(text):
@@ -75,7 +115,31 @@ def simulate(folder, name, text, stop_ns, waves_name):
     return waves
 
 
-def run(bench, folder, header, netlist, vdd):
+def preset_line(start):
+    """Initial conditions of both filter capacitors and their inner plates."""
+    vctrl = start["preset_vctrl_v"]
+    mid = start["preset_mid_v"]
+    return (f".ic v(xdut.vctrl)={vctrl:.5f} v(xdut.xlpf.mid)={mid:.5f} "
+            f"v(xdut.xlpf.xc1.1)={mid:.5f} v(xdut.xlpf.xc2.1)={vctrl:.5f}")
+
+
+def coarse_start(folder, coarse_deck, text, header, netlist, vdd):
+    """Starting point from the first coarse run that ends locked, each run starting where the last ended."""
+    for count in range(1, COARSE_RUNS + 1):
+        waves = simulate(folder, f"coarse{count}", text, COARSE_STOP_NS, "coarse.txt")
+        try:
+            return {**coarse.start_point(waves, RELEASE_NS * 1e-9, vdd), "coarse_runs": count}
+        except coarse.NotLocked as error:
+            if count == COARSE_RUNS:
+                raise
+            # A mismatch sample can lock far enough from the table voltage to need more than one run
+            print(f"settled: {error}; running coarse run {count + 1} from its end", file=sys.stderr, flush=True)
+            start = coarse.start_point(waves, RELEASE_NS * 1e-9, vdd, need_lock=False)
+            text = with_shift(compose(coarse_deck.replace(TABLE_PRESET, preset_line(start)), header, netlist),
+                              f"{start['ref_shift_ps']:.1f}e-12")
+
+
+def run(bench, folder, header, netlist, vdd, preset_only=False):
     deck = (ROOT / "benches" / f"{bench}.sp").read_text()
 
     # d_cosim takes the logic image by a short path
@@ -85,18 +149,23 @@ def run(bench, folder, header, netlist, vdd):
     if TABLE_PRESET not in deck:
         raise RunError(f"benches/{bench}.sp does not include the table preset")
 
-    # coarse run from the table preset and reference shift
+    # coarse run from the table preset and reference shift, unless an earlier one of this deck is stored
     coarse_deck = re.sub(r"\.control.*?\.endc\n", COARSE_CONTROL.format(stop=COARSE_STOP_NS), deck, flags=re.S)
     text = with_shift(compose(coarse_deck, header, netlist), "{ref_shift_table}")
-    waves = simulate(folder, "coarse", text, COARSE_STOP_NS, "coarse.txt")
-    start = coarse.start_point(waves, RELEASE_NS * 1e-9, vdd)
+    key = fingerprint(text, header, netlist)
+    stored = None if preset_only else stored_start(key)
+    if stored is not None:
+        print("settled: starting from the stored coarse run of this deck", file=sys.stderr, flush=True)
+        start = {**stored, "coarse_runs": 0}
+    else:
+        start = coarse_start(folder, coarse_deck, text, header, netlist, vdd)
+    if preset_only:
+        (folder / "start.json").write_text(json.dumps({"key": key, "bench": bench, "start": start}, indent=1) + "\n")
+        return start
 
     # measured run from the coarse run's filter voltages, with the reference aligned to the ring
-    vctrl = start["preset_vctrl_v"]
-    mid = start["preset_mid_v"]
-    line = (f".ic v(xdut.vctrl)={vctrl:.5f} v(xdut.xlpf.mid)={mid:.5f} "
-            f"v(xdut.xlpf.xc1.1)={mid:.5f} v(xdut.xlpf.xc2.1)={vctrl:.5f}")
-    text = with_shift(compose(deck.replace(TABLE_PRESET, line), header, netlist), f"{start['ref_shift_ps']:.1f}e-12")
+    text = with_shift(compose(deck.replace(TABLE_PRESET, preset_line(start)), header, netlist),
+                      f"{start['ref_shift_ps']:.1f}e-12")
     stop_ns = float(re.search(r"^tran \S+ (\S+)n uic", deck, re.M).group(1))
     simulate(folder, "measured", text, stop_ns, "waves.txt")
     figures = benchpost.run(bench, folder, ROOT / "benches" / "stim", vdd)
@@ -104,8 +173,11 @@ def run(bench, folder, header, netlist, vdd):
 
 
 def main(argv):
+    preset_only = len(argv) == 3 and argv[1] == "preset"
+    if preset_only:
+        argv = argv[1:]
     if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: settled.py {{{','.join(BENCHES)}}}", file=sys.stderr)
+        print(f"usage: settled.py [preset] {{{','.join(BENCHES)}}}", file=sys.stderr)
         return 2
     try:
         folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
@@ -116,7 +188,7 @@ def main(argv):
         print(f"settled: signoff environment incomplete: {error}", file=sys.stderr)
         return 1
     try:
-        figures = run(argv[1], folder, header, netlist, vdd)
+        figures = run(argv[1], folder, header, netlist, vdd, preset_only)
     except (RunError, benchpost.BenchError, waveform.WaveformError, ValueError, OSError) as error:
         print(f"settled: {argv[1]}: {error}", file=sys.stderr)
         return 1

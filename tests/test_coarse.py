@@ -22,17 +22,23 @@ def square(time, rises, width):
 
 
 def coarse_waves(start=0.30, lost=0.010, locked=0.32, ring_period=10e-9, stop=640e-9, delay=0.8e-9,
-                 phase=-0.1e-9, shift=0.0, early=0.0):
+                 phase=-0.1e-9, shift=0.0, early=0.0, drift=0.0, kick=0.0):
     """A coarse run whose reference moved by shift after the release, and whose ring starts
-    delay after the release, then runs at phase plus an error early that decays over edges."""
+    delay after the release. The first cycle adds kick to the filter, which then settles to
+    locked. The ring runs at phase plus an error that is early at the aligned edge, grows by
+    drift a period until the sixth edge, and then decays."""
     time = np.arange(0, stop, 2e-12)
     mid = np.where(time < 5e-9, start - lost * time / 5e-9, start - lost)
-    settling = time > RELEASE
-    mid = np.where(settling, locked + (start - lost - locked) * np.exp(-(time - RELEASE) / 60e-9), mid)
+    mid = np.where(time > RELEASE + 0.5e-9, mid + kick, mid)
+    settling = time > RELEASE + 12e-9
+    held = start - lost + kick
+    mid = np.where(settling, locked + (held - locked) * np.exp(-(time - RELEASE - 12e-9) / 60e-9), mid)
     ref = 2e-9 + 10e-9 * np.arange(70)
     ref = np.where(ref > RELEASE + 1e-9, ref + shift, ref)
     count = np.arange(1, np.sum(ref >= RELEASE))
-    ring = RELEASE + shift + ring_period * count + phase + early * np.exp(-(count - coarse.ALIGNED_EDGE) / 3.0)
+    error = early + drift * (np.minimum(count, 6) - coarse.ALIGNED_EDGE)
+    error = error * np.exp(-np.maximum(count - 6, 0) / 3.0)
+    ring = RELEASE + shift + ring_period * count + phase + error
     ring = np.concatenate([[RELEASE + delay], ring])
     return {"time": time, "v(xdut.xlpf.mid)": mid, "v(xdut.vctrl)": mid + 0.002,
             "v(ref)": square(time, ref, 5e-9), "v(xdut.b0)": square(time, ring, 5e-9)}
@@ -41,6 +47,7 @@ def coarse_waves(start=0.30, lost=0.010, locked=0.32, ring_period=10e-9, stop=64
 def test_preset_adds_back_the_drop_before_release():
     preset = coarse.start_point(coarse_waves(), RELEASE, VDD)
     assert preset["hold_drop_v"] == pytest.approx(0.010, abs=1e-4)
+    assert preset["kick_v"] == pytest.approx(0.0, abs=1e-5)
     assert preset["locked_mid_v"] == pytest.approx(0.32, abs=1e-3)
     assert preset["preset_mid_v"] == pytest.approx(0.33, abs=1e-3)
     assert preset["preset_vctrl_v"] == pytest.approx(0.332, abs=1e-3)
@@ -50,6 +57,21 @@ def test_a_filter_that_gained_voltage_is_preset_lower():
     preset = coarse.start_point(coarse_waves(lost=-0.020, locked=0.45), RELEASE, VDD)
     assert preset["hold_drop_v"] == pytest.approx(-0.020, abs=1e-4)
     assert preset["preset_mid_v"] == pytest.approx(0.43, abs=1e-3)
+
+
+def test_kick_of_the_first_comparison_is_taken_off():
+    preset = coarse.start_point(coarse_waves(kick=0.0015), RELEASE, VDD)
+    assert preset["kick_v"] == pytest.approx(0.0015, abs=2e-5)
+    assert preset["preset_mid_v"] == pytest.approx(0.3285, abs=2e-4)
+    preset = coarse.start_point(coarse_waves(kick=-0.004, shift=0.9e-9), RELEASE, VDD)
+    assert preset["kick_v"] == pytest.approx(-0.004, abs=2e-5)
+    assert preset["preset_mid_v"] == pytest.approx(0.334, abs=2e-4)
+
+
+def test_settled_voltage_weighs_the_two_capacitors():
+    time = np.array([0.0, 1.0])
+    value = coarse.settled_voltage(time, np.array([0.3, 0.3]), np.array([0.3, 0.4]), 1.0)
+    assert value == pytest.approx(0.3 + 0.1 * 0.25 / 9.35, abs=1e-6)
 
 
 def test_reference_shift_corrects_the_early_phase_error():
@@ -63,9 +85,27 @@ def test_reference_shift_corrects_the_early_phase_error():
     assert start["ref_shift_ps"] == pytest.approx(400, abs=3)
 
 
-def test_unlocked_coarse_run_fails():
-    with pytest.raises(ValueError, match="not locked"):
-        coarse.start_point(coarse_waves(ring_period=10.05e-9), RELEASE, VDD)
+def test_reference_shift_takes_off_the_early_drift():
+    start = coarse.start_point(coarse_waves(phase=-0.1e-9, shift=1.0e-9, early=0.15e-9, drift=-30e-12),
+                               RELEASE, VDD)
+    assert start["early_drift_ps"] == pytest.approx(-30, abs=1)
+    assert start["ref_shift_ps"] == pytest.approx(1210, abs=3)
+    start = coarse.start_point(coarse_waves(phase=-0.1e-9, shift=1.0e-9, early=0.15e-9, drift=20e-12),
+                               RELEASE, VDD)
+    assert start["early_drift_ps"] == pytest.approx(20, abs=1)
+    assert start["ref_shift_ps"] == pytest.approx(1110, abs=3)
+
+
+def test_unlocked_coarse_run_fails_unless_an_estimate_is_asked():
+    waves = coarse_waves(ring_period=10.05e-9)
+    with pytest.raises(coarse.NotLocked, match="not locked"):
+        coarse.start_point(waves, RELEASE, VDD)
+    estimate = coarse.start_point(waves, RELEASE, VDD, need_lock=False)
+    assert estimate["preset_mid_v"] == pytest.approx(0.33, abs=1e-3)
+    assert estimate["ref_shift_ps"] == pytest.approx(0.0, abs=1)
+    waves = coarse_waves(ring_period=10.05e-9, shift=0.7e-9, early=0.3e-9)
+    estimate = coarse.start_point(waves, RELEASE, VDD, need_lock=False)
+    assert estimate["ref_shift_ps"] == pytest.approx(700, abs=3)
 
 
 def test_short_coarse_run_and_missing_node_fail():
