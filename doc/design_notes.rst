@@ -130,34 +130,53 @@ Benches that start locked
 
 The sweep, DNL, toggle and power benches start with the loop locked, and their
 measured window opens 2.5 frames (100 ns) after the ring's release. Each is a
-command bench, ``benches/settled.py``, that runs the bench's own deck twice in
-ngspice with the same models, seed and netlist, so a mismatch sample draws the
-same devices in both runs.
+command bench, ``benches/settled.py``, that runs the bench's own deck in ngspice
+with the same models, seed and netlist for every step, so a mismatch sample draws
+the same devices in every run.
 
 1. The coarse run starts both filter capacitors at the corner's table voltage
    (``benches/preset.spice``), moves every reference edge after the release by
    the corner's table shift (``benches/fixture.spice``), and stops at 640 ns. It
-   must be locked over its last 120 ns.
-2. The measured run starts both capacitors at the coarse run's locked voltages
-   plus what the coarse run lost before the release, because the filter
-   discharge is on while ``en`` is low (8 to 10 mV). It moves the reference edges
-   after the release by the coarse run's shift plus the phase error that the
-   coarse run showed at its third ring edge, so the ring runs at its locked phase
-   from the first comparisons on.
+   must be locked over its last 120 ns. If it is not, a further coarse run starts
+   from the filter voltages at its end with the same shift, up to three runs in
+   all. A mismatch sample can lock 40 to 65 mV from the table voltage.
+2. The measured run starts both capacitors at the coarse run's locked voltages,
+   plus what the coarse run lost before the release (the filter discharge is on
+   while ``en`` is low, 7 to 10 mV), less the kick of the first comparison. It
+   moves the reference edges after the release by the coarse run's shift plus
+   the phase error that the coarse run showed at its third ring edge, less the
+   drift that the coarse run's early frequency error built up by then, so the
+   ring runs at its locked phase from the first comparisons on.
 
 The shift is needed because the ring's first tap-0 edge comes about 0.78 ns after
 the reference edge that releases it (logic clock-to-output, the hold path and one
-stage), while the locked phase is a few hundred picoseconds the other way.
-Unaligned, that error took about 400 ns to settle at tt, because the loop's zero
-at about 1 MHz leaves a slow tail. The first comparison after the release is still
-the releasing reference edge against the ring's first edge, a short UP pulse, and
-the alignment at the third edge takes its kick on ``vctrl`` in.
+stage), while the locked phase is a few hundred picoseconds the other way. That
+first comparison is a UP pulse of 1.1 to 1.7 ns, which leaves about 0.85 mV more
+on the filter than a locked cycle does. Left in, it raised the ring frequency by
+about 0.17% at ff_hot, and the phase swung 79 ps (DNL bench) and 112 ps (toggle
+bench) in the measured window before the loop took it out (run F). The kick is
+measured in the coarse run as the change, over the first reference period, of the
+voltage that C1 and C2 settle to, and is taken off the preset.
 
-Every such bench fails if the coarse run is not locked at its end, or if the loop
-is not locked over the measured window (every ring period within 10 ns ± 20 ps,
-the phase within 75 ps of its final value). The coarse run's figures
-(``release_delay_ps``, ``locked_phase_ps``, ``ref_shift_ps``, ``hold_drop_v`` and
-the filter voltages) are printed with the bench's own.
+Every step is deterministic, so the starting point depends only on the coarse
+deck and on what it reads. ``make presets`` runs the coarse runs of all four decks
+at every corner, and of the DNL deck in the four mismatch samples
+(``benches/presets.toml``), and ``tools/presets.py`` stores their starting points in
+``benches/presets.json`` under a fingerprint of the composed coarse deck, the
+models and seed, the cell netlists, the kit's cells, the lap controller's sources
+and the ngspice start-up file, without comment lines and paths. A bench whose
+coarse deck has a stored entry skips its coarse runs and prints
+``coarse_runs = 0``. Any change to the circuit, the models or the deck changes the
+fingerprint, and the bench then runs its own coarse runs, which costs time but
+gives the same start. The table must be written again with ``make presets`` after
+each change to the circuit.
+
+Every such bench fails if its last coarse run is not locked at its end, or if the
+loop is not locked over the measured window (every ring period within 10 ns ±
+20 ps, the phase within 75 ps of its final value). The starting point's figures
+(``release_delay_ps``, ``locked_phase_ps``, ``ref_shift_ps``, ``hold_drop_v``,
+``kick_v``, ``early_drift_ps``, the filter voltages and ``coarse_runs``) are printed
+with the bench's own.
 
 Simulator settings
 ------------------
@@ -609,9 +628,14 @@ A planted power fault that stopped the loop
    The first planted circuit fault drew the dump follower's tail with m=40
    instead of m=4, about 108 µW more from ``vdda``. With it the power bench's
    coarse run did not lock, so the power row gave no value instead of failing,
-   and signoff does not count that as a catch (run F). The fault was withdrawn
-   and is listed as open until a slip that burns current away from the loop is
-   chosen.
+   and signoff does not count that as a catch (run F). It was replaced by a slip
+   away from the loop: the drain label of the pulser's reset-stack foot device
+   ``MRMN2`` copied as ``vdda`` from the PMOS above it. That device then draws
+   about 354 µA while ``en`` is high and the pulser stays reset, but the loop
+   locks at the same ``vctrl`` (0.27576 against 0.27569 V), and the power bench
+   read 767.5 µW against the 400 µW limit (``signoff sim`` of the power bench at
+   tt on a patched copy of commit "Find the lock bench's reference and ring
+   edges once").
 
 A planted fault that LVS cannot see
    The A and B buffers of a stage are identical and share their input, so
