@@ -159,8 +159,8 @@ def run(bench, folder, header, netlist, vdd, preset_only=False):
         start = {**stored, "coarse_runs": 0}
     else:
         start = coarse_start(folder, coarse_deck, text, header, netlist, vdd)
+    (folder / "start.json").write_text(json.dumps({"key": key, "bench": bench, "start": start}, indent=1) + "\n")
     if preset_only:
-        (folder / "start.json").write_text(json.dumps({"key": key, "bench": bench, "start": start}, indent=1) + "\n")
         return start
 
     # measured run from the coarse run's filter voltages, with the reference aligned to the ring

@@ -93,7 +93,7 @@ def test_generator_collects_every_run(tmp_path):
 
 
 def test_generator_fails_on_a_missing_or_garbled_run(tmp_path):
-    with pytest.raises(presets.PresetError, match="no preset runs"):
+    with pytest.raises(presets.PresetError, match="no runs"):
         presets.collect(tmp_path)
     write_start(tmp_path / "preset_dnl" / "tt", "k1")
     (tmp_path / "preset_dnl" / "ff_hot").mkdir()
@@ -102,6 +102,14 @@ def test_generator_fails_on_a_missing_or_garbled_run(tmp_path):
     (tmp_path / "preset_dnl" / "ff_hot" / "start.json").write_text("{\"key\": 1")
     with pytest.raises(presets.PresetError, match="garbled"):
         presets.collect(tmp_path)
+
+
+def test_generator_takes_a_whole_run_and_skips_benches_without_a_start(tmp_path):
+    write_start(tmp_path / "dnl" / "tt", "k1")
+    (tmp_path / "lock" / "tt").mkdir(parents=True)
+    starts = presets.collect(tmp_path)
+    assert list(starts) == ["k1"]
+    assert starts["k1"]["run"] == "dnl/tt"
 
 
 def test_generator_refuses_a_run_that_did_not_simulate(tmp_path):

@@ -4,7 +4,7 @@ import json
 import pathlib
 import sys
 
-GENERATED_BY = "tools/presets.py (make presets), from the coarse runs of benches/presets.toml"
+GENERATED_BY = "tools/presets.py (make presets), from the coarse runs of a signoff run"
 
 
 class PresetError(RuntimeError):
@@ -12,10 +12,15 @@ class PresetError(RuntimeError):
 
 
 def collect(spec_folder):
-    """Starting point of every coarse run under a signoff spec folder, by deck fingerprint."""
-    folders = sorted(path for path in pathlib.Path(spec_folder).glob("preset_*/*") if path.is_dir())
+    """Starting point of every coarse run under a signoff spec folder, by deck fingerprint.
+
+    Every run of a preset bench must have left one. A whole signoff run's benches that
+    start locked leave theirs too, and its other benches leave none.
+    """
+    folders = sorted(path for path in pathlib.Path(spec_folder).glob("*/*") if path.is_dir())
+    folders = [path for path in folders if path.parent.name.startswith("preset_") or (path / "start.json").exists()]
     if not folders:
-        raise PresetError(f"no preset runs under {spec_folder}")
+        raise PresetError(f"no runs with a starting point under {spec_folder}")
     starts = {}
     for folder in folders:
         name = f"{folder.parent.name}/{folder.name}"
