@@ -73,7 +73,7 @@ Characteristics
 
 All figures are from transistor simulations of the schematic, with an estimated
 3 fF of wire on every ring node, at the typical corner (tt, 1.2 V, 27 C) unless a
-column says otherwise. They come from run F, which the README names with every
+column says otherwise. They come from run G, which the README names with every
 corner. The drawn ring and bias are judged on their own, and there is no model
 yet.
 
@@ -84,16 +84,16 @@ yet.
      - Value
      - Condition
    * - LSB
-     - 151.62 ps (151.51 at ss_cold, 151.52 at ff_hot)
+     - 151.58 ps (151.60 at ss_cold, 151.55 at ff_hot)
      - least-squares slope over 21 codes from 0 to 127
    * - Offset
-     - 292.6 ps (554.5 at ss_cold, 179.5 at ff_hot)
+     - 293.9 ps (551.0 at ss_cold, 177.6 at ff_hot)
      - intercept of the same fit, untrimmed
    * - Endpoint INL
-     - 0.209 LSB
+     - 0.197 LSB
      - the 21 codes of the sweep
    * - DNL
-     - 0.333 LSB (0.164 at ss_cold)
+     - 0.332 LSB (0.255 at ss_cold, 0.270 at ff_hot)
      - codes 16 to 50, across the first lap boundary
    * - Lock time
      - 0.94 µs (tt), 1.39 µs (ss_cold), 1.05 µs (ff_hot)
@@ -102,7 +102,7 @@ yet.
      - 6.4 ns (tt), 8.9 ns (ss_cold), 5.0 ns (ff_hot)
      - to 90% of the final current
    * - First pulse after ``oe`` toggles
-     - 0.166 LSB (0.086 at ss_cold)
+     - 0.039 LSB (0.107 at ss_cold, 0.090 at ff_hot)
      - code 100, against the burst's last pulse
    * - Analog power
      - 343.1 µW
@@ -117,8 +117,9 @@ yet.
      - 25 MS/s
      - 100 MHz reference, four periods a frame
 
-At ff_hot the DNL and toggle benches found the loop still settling in their
-measured windows, so those figures are not signed off there.
+In mismatch the DNL row is not met. Sample 4 of the four fixed-seed samples at
+tt locks and shows 0.866 LSB at code 34, and the other three samples do not pass
+the bench's lock check in their measured windows.
 
 Curves
 ------
@@ -127,15 +128,15 @@ The plots are drawn by ``tools/plots.py`` from the runs named in the README.
 
 .. figure:: img/transfer.png
 
-   Pulse width and endpoint INL against code at each corner (sweep bench, run F,
+   Pulse width and endpoint INL against code at each corner (sweep bench, run G,
    schematic).
 
 .. figure:: img/dnl.png
 
-   DNL over codes 16 to 50 at tt, ss_cold and mismatch sample 2 (dnl bench, run F,
+   DNL over codes 16 to 50 at each corner and in the mismatch samples that locked (dnl bench, run G,
    schematic).
 
 .. figure:: img/lock.png
 
    Control voltage while the loop locks from a discharged filter at tt, ``en``
-   rising at 0.1 µs (lock bench, run F, schematic).
+   rising at 0.1 µs (lock bench, run G, schematic).

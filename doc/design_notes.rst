@@ -159,8 +159,9 @@ measured in the coarse run as the change, over the first reference period, of th
 voltage that C1 and C2 settle to, and is taken off the preset.
 
 Every step is deterministic, so the starting point depends only on the coarse
-deck and on what it reads. ``make presets`` runs the coarse runs of all four decks
-at every corner, and of the DNL deck in the four mismatch samples
+deck and on what it reads. Each bench leaves its starting point in its run
+folder (``start.json``). ``make presets`` runs the coarse runs of all four decks at
+every corner, and of the DNL deck in the four mismatch samples
 (``benches/presets.toml``), and ``tools/presets.py`` stores their starting points in
 ``benches/presets.json`` under a fingerprint of the composed coarse deck, the
 models and seed, the cell netlists, the kit's cells, the lap controller's sources
@@ -168,8 +169,9 @@ and the ngspice start-up file, without comment lines and paths. A bench whose
 coarse deck has a stored entry skips its coarse runs and prints
 ``coarse_runs = 0``. Any change to the circuit, the models or the deck changes the
 fingerprint, and the bench then runs its own coarse runs, which costs time but
-gives the same start. The table must be written again with ``make presets`` after
-each change to the circuit.
+gives the same start. The table must be written again after each change to the
+circuit, by ``make presets`` or from the spec folder of a whole ``signoff run``
+(``python3 tools/presets.py build/signoff/dator/spec benches/presets.json``).
 
 Every such bench fails if its last coarse run is not locked at its end, or if the
 loop is not locked over the measured window (every ring period within 10 ns ±
@@ -508,24 +510,52 @@ Open rows
 Each open row is listed in ``signoff/pending`` with its reason. The attempts on
 the rows that are built but unmet:
 
-Benches that start locked, at ff_hot and in mismatch (rows dnl, dnl_mismatch,
-first_pulse)
+Benches that start locked, in mismatch (row dnl_mismatch)
    Attempt 1, the first circuit: the filter preset from a table and eight frames
    of settling. Locked in the window at tt only. Attempt 2 (run F): a coarse run
    of the same deck, then the measured run from its filter voltages with the
    reference aligned to the ring, the window 2.5 frames after the release. The
-   sweep is now locked at every corner, and the DNL and toggle benches at tt and
-   ss_cold. At ff_hot the DNL window's phase wanders 79.0 ps and the toggle
-   window's 111.8 ps against the 75 ps allowed, because the coarse run's average
-   over its last 100 ns is not yet settled to the fraction of a millivolt that the
-   loop's slow tail needs. In mismatch, sample 1 starts 24 mV from the nominal
-   table voltage, so the coarse run's early phase error is dominated by that
-   offset and the measured run's reference shift overshoots (the phase starts at
-   -928 ps). Samples 3 and 4 lock 65 mV above and 41 mV below nominal and are
-   not settled at the coarse run's end. The next attempt should let the coarse run
-   of a mismatch sample run longer and take the reference shift from the release
-   delay and the locked phase less the first pulse's kick, which runs 150 to
-   235 ps at the three corners.
+   sweep was locked at every corner, and the DNL and toggle benches at tt and
+   ss_cold, but at ff_hot the phase swung 79.0 and 112 ps in the window, and
+   mismatch samples 1, 3 and 4 were not locked. Attempt 3 (run G): the kick of
+   the first comparison taken off the preset, the early drift taken off the
+   shift, and up to three coarse runs. The DNL and toggle benches are now locked
+   at every corner (DNL 0.332, 0.255 and 0.270 LSB, first pulse 0.039, 0.107 and
+   0.090 LSB), and every mismatch sample's coarse runs end locked. Sample 4 is
+   locked in its window and its DNL is 0.866 LSB at code 34, the first step of
+   the second lap. Samples 1, 2 and 3 are not locked in their windows (a tap-0
+   period 22.5, 20.1 and 24.3 ps off 10 ns, and the phase moving 83.3 and
+   82.6 ps in samples 1 and 3).
+   In the samples that fail, the phase stays within about 50 ps, but the tap-0
+   period moves by up to 25 ps from one cycle to the next in a pattern that
+   repeats every frame. A run of the same circuit with 480 ns coarse runs gave
+   sample 4 a DNL of 0.742 LSB (code 34, the first step of the second lap, and
+   0.570 at code 22) with the loop locked in its window, a figure of the
+   circuit rather than of the bench. It points at mismatch in the ring and tap
+   paths well beyond the 6 ps a stage that the sizing assumed, which has not yet
+   been split by block.
+
+The extracted core in the whole circuit
+   Attempt 1 (run K): the whole-circuit benches keep the schematic ring with its
+   3 fF estimate, because the extracted ring runs about 20% faster and its lock
+   voltage would be 0.196, 0.300 and 0.175 V at tt, ss_cold and ff_hot. Attempt 2
+   (runs B and P): a replica bias centred on the extracted ring. A copy of the
+   follower and converter with its input at 0 V sets the converter's current at
+   0 V, five times that current is taken out of the converter's diode, so the
+   converter starts at about 0.2 V at every corner, the converter is short
+   (0.4/0.9 µm) and mirrored 3:7 into ``vbn``, and the minimum current is 12 µA.
+   The loop bench then gave vctrl at lock between 0.255 and 0.479 V at every
+   corner and crossing, both margins above 45 degrees (46.7 at ff with 1.08 V and
+   -40 C), and ring and bias power of 238.6 µW at tt, and ``core.toml`` passed.
+   But Icp·Kvco rose to 2872 µA·MHz/V at tt (39% over this circuit), and the
+   whole-circuit coarse runs on the extracted core showed tap-0 periods 20 to 30 ps
+   off 10 ns from one cycle to the next in a pattern that repeats every frame,
+   while the phase stayed within 25 ps. The first coarse runs of the DNL bench at
+   tt and ff_hot, the sweep at ff_hot and mismatch samples 1 and 2 failed the lock
+   check. That bias is not in this version. The next attempt should cut the pump
+   current so that Icp·Kvco returns to about 2000 µA·MHz/V, and find whether the
+   period error is the ring's own or that of tap 0's B buffer, which carries the
+   loads that change within a frame.
 
 Icp times Kvco at ss_cold and the crossed corners
    Attempt 1: a fixed pump current, 81 against 191 MHz/V Kvco (first circuit).

@@ -32,11 +32,11 @@ wanted edge.
 The whole-circuit figures come from the schematic, with an estimated 3 fF of wire
 on every ring node. The ring and its replica bias are also drawn: their extracted
 netlist passes DRC and LVS and runs on its own in the core bench, but the
-whole-circuit benches do not use it yet. No figure comes from a model, which is
-not built yet. Each figure names its run:
+whole-circuit benches do not use it yet (see `signoff/pending`). No figure comes
+from a model, which is not built yet. Each figure names its run:
 
-- F: the whole `signoff run signoff/dator.toml` of commit "Table presets that
-  include the hold's filter drop" (schematic).
+- G: the whole `signoff run signoff/dator.toml` of commit "Leave every start in
+  the run folder, so a whole run can fill the stored table" (schematic).
 - K: the whole `signoff run signoff/core.toml` on the files of commit "Drawn core"
   (extracted layout of ring and bias). It ended SIGNOFF PASS.
 - S: `make kvco` and `make crossings` runs of the ring and bias sweep and the loop
@@ -45,37 +45,39 @@ not built yet. Each figure names its run:
 
 `signoff/pending` lists every row that is not met, with its reason.
 
-| Row (run F, schematic) | Limit | tt | ss_cold | ff_hot |
+| Row (run G, schematic) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| LSB (ps) | 146.955 to 156.045 | 151.62 | 151.51 | 151.52 |
-| Offset (ps), reported | | 292.6 | 554.5 | 179.5 |
+| LSB (ps) | 146.955 to 156.045 | 151.58 | 151.60 | 151.55 |
+| Offset (ps), reported | | 293.9 | 551.0 | 177.6 |
 | Bad pulses of the sweep | 0 | 0 | 0 | 0 |
-| INL of the 21-code transistor sweep (LSB) | 1 at tt | 0.209 | 0.147 | 0.225 |
-| DNL, codes 16 to 50 (LSB) | 0.5 | 0.333 | 0.164 | not locked in its window |
-| DNL in four mismatch samples at tt (LSB) | 0.5 | sample 2: 0.455; samples 1, 3, 4 not locked | | |
+| INL of the 21-code transistor sweep (LSB) | 1 at tt | 0.197 | 0.112 | 0.186 |
+| DNL, codes 16 to 50 (LSB) | 0.5 | 0.332 | 0.255 | 0.270 |
+| DNL in four mismatch samples at tt (LSB) | 0.5 | sample 4: 0.866; samples 1, 2, 3 not locked in their windows | | |
 | Lock from a discharged filter (us) | 2.0 | 0.94 | 1.39 | 1.05 |
 | Pump reference start-up (ns) | 100 | 6.4 | 8.9 | 5.0 |
 | Locked phase, ring against ref (ps), reported | | -320 | -336 | -269 |
-| First pulse after oe toggles (LSB) | 0.5 | 0.166 | 0.086 | not locked in its window |
+| First pulse after oe toggles (LSB) | 0.5 | 0.039 | 0.107 | 0.090 |
 | Loop phase margin (deg) | 45 | 55.1 | 59.5 | 53.0 |
 | Dump follower phase margin (deg) | 45 | 87.2 | 87.2 | 90.9 |
 | Analog power at 1.2 V, 27 C (uW) | 400 | 343.1 | | |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | |
 | Model INL, model against transistors, logic slack and routing | | not built yet | | |
 
-"Not locked in its window" means that the bench found the loop still settling in
-its measured window, so it printed no figure, and the row is listed as open.
+"Not locked in its window" means that the bench found the loop outside the lock
+check in its measured window (a ring period more than 20 ps off 10 ns, or the
+phase more than 75 ps from its final value), so it printed no figure, and the row
+is listed as open.
 
 | Drawn core alone (run K, extracted) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Largest A-tap step error (LSB), limit 0.5 | 0.130 | 0.197 | 0.221 |
 | vctrl for a 10 ns period (V) | 0.196 | 0.300 | 0.175 |
 
-| Ring, bias and loop (runs S and F, schematic) | tt | ss_cold | ff_hot |
+| Ring, bias and loop (runs S and G, schematic) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | vctrl at lock (V), planned 0.25 to 0.5 | 0.283 | 0.405 | 0.280 |
 | Kvco at lock (MHz/V), planned 150 to 250 | 198 | 120 | 188 |
-| Pump current at lock (uA) | 9.72 | 10.20 | 10.26 |
+| Pump current at lock (uA) | 9.72 | 10.19 | 10.26 |
 | Icp times Kvco against tt, planned within 30% | 0 | -36% | -3% |
 | Loop phase margin (deg), limit 45 | 55.1 | 59.5 | 53.0 |
 | Dump follower phase margin (deg), limit 45 | 87.2 | 87.2 | 90.9 |
@@ -123,6 +125,12 @@ sweep of ring and bias at each corner, and `make crossings` runs it and the loop
 bench at the crossed corners. `python3 tools/plots.py RUN/spec doc/img` redraws the
 datasheet's plots from a sign-off run folder.
 
+The benches that start locked skip their coarse runs where `benches/presets.json`
+holds the starting point of the same deck. Write that table again after every
+change to the circuit, with `make presets` or from a whole run
+(`python3 tools/presets.py build/signoff/dator/spec benches/presets.json`). A stale
+table costs time, not figures: the benches then run their own coarse runs.
+
 ## Repository
 
 | Folder | Contents |
@@ -130,7 +138,7 @@ datasheet's plots from a sign-off run folder.
 | xschem | leaf cells, one schematic and symbol each |
 | netlist | `dator.spice` above the leaves, the lap controller's co-simulation wrapper |
 | rtl | `lapctl.sv` |
-| benches | ngspice decks, the command benches, the bench fixture, the generated stimulus and the crossed corners |
+| benches | ngspice decks, the command benches, the bench fixture, the generated stimulus, the stored starting points and the crossed corners |
 | tools | measurement code that the benches call |
 | tests | unit tests, the logic bench, cases/, fixtures/, faults/ |
 | layout | the Magic script of the drawn core and its picture's generator |
