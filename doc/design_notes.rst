@@ -233,10 +233,11 @@ Simulation cost
 ---------------
 
 The CPU time of each run was sampled from ``ps`` every 15 seconds during the whole
-``signoff run`` F (see the README), with eight to ten ngspice runs sharing the
-eight cores, so it is rounded down to the last sample. A bench that starts locked
-costs a coarse run of 640 ns and its measured run. The whole circuit costs about
-12.5 CPU minutes per simulated microsecond with ``xtrtol=7``.
+``signoff run`` G (see the README), with up to eight ngspice runs sharing the eight
+cores, so it is rounded down to the last sample. A bench that starts locked costs
+its coarse runs of 640 ns each, unless its start is stored, and its measured run.
+The whole circuit costs about 12 CPU minutes per simulated microsecond with
+``xtrtol=7``.
 
 .. list-table::
    :header-rows: 1
@@ -247,50 +248,69 @@ costs a coarse run of 640 ns and its measured run. The whole circuit costs about
      - ss_cold
      - ff_hot
      - Plan's line
-   * - sweep
+   * - sweep, coarse and measured
      - 0.64 + 1.17 µs
-     - 20.7
-     - 20.1
-     - 21.1
+     - 7.2 + 13.9
+     - 6.7 + 13.5
+     - 7.0 + 14.1
      - 13
-   * - dnl (and each mismatch sample)
+   * - dnl, coarse and measured
      - 0.64 + 1.73 µs
-     - 27.8
-     - 26.7
-     - 28.6
+     - 7.0 + 20.2
+     - 6.7 + 18.8
+     - 7.2 + 21.0
      - 14
+   * - dnl, mismatch samples 1 to 4
+     - 1 to 3 coarse runs + 1.73 µs
+     - 27.2, 27.5, 41.2, 34.5
+     -
+     -
+     -
    * - lock
      - 2.2 µs
-     - 25.1
-     - 24.4
-     - 26.1
+     - 25.5
+     - 25.0
+     - 27.4
      - 12
-   * - toggle
+   * - toggle, coarse and measured
      - 0.64 + 0.81 µs
-     - 15.6
-     - 15.0
-     - 15.5
+     - 7.0 + 9.3
+     - 6.8 + 8.7
+     - 7.5 + 9.3
      - 6
-   * - power
+   * - power, coarse and measured
      - 0.64 + 0.65 µs
-     - 13.2
+     - 7.2 + 6.9
      -
      -
      - 5
    * - loop
      - block runs
-     - 2.0
-     - 2.6
+     - 2.9
      - 2.1
+     - 2.3
      - 3
 
-The dnl samples 3 and 4 stopped after their coarse runs (7 minutes each). The
-whole configuration took about 360 CPU minutes of ngspice before its faults, and
-the run took about 70 minutes on eight cores, with other runs sharing the machine for its first half.
-The whole ``.ci/run`` on a clean clone of commit "Withdraw the planted power fault"
-took 58 minutes on eight cores: the drawn core's configuration about 4 minutes, the
-whole-circuit configuration 53. Every transistor bench exceeds its line of
-the plan's CPU table, which assumed the speed of a plain ring.
+The whole configuration took about 425 CPU minutes of ngspice. Its rows took 63
+minutes on eight cores with nothing else running, and its faults 18 minutes more,
+while another run shared the machine. Its coarse runs alone took about 120 CPU
+minutes, and with the starts stored in
+``benches/presets.json`` a run of the same circuit skips all of them but the
+planted power fault's, whose changed pulser changes the fingerprint.
+
+The whole ``.ci/run`` on a clean clone of commit "Results of run G, the stored
+starts it left, and the open items after it" took 61 minutes (3674 s) on eight
+cores, with one other ngspice run on the machine for its first 15 minutes. Every
+bench that starts locked found its stored start, and the whole-circuit rows took
+311 CPU minutes and 48 minutes. The drawn core's configuration ran beside them.
+The time is still over the 40 minutes planned. Three attempts cut it: ``xtrtol=7``
+(about half of every run), the stored starts (about 120 CPU minutes), and the two
+configurations side by side (about 4 minutes). What is left is the order of the
+runs: the lock bench, 25 to 27 CPU minutes a corner, started about 20 minutes in,
+and the planted power fault's own coarse and measured runs, 12 minutes, follow
+the rows.
+Every transistor bench exceeds its line of the plan's CPU table, which assumed the
+speed of a plain ring.
 
 Ring and bias sweep
 -------------------
@@ -538,8 +558,11 @@ Benches that start locked, in mismatch (row dnl_mismatch)
 The extracted core in the whole circuit
    Attempt 1 (run K): the whole-circuit benches keep the schematic ring with its
    3 fF estimate, because the extracted ring runs about 20% faster and its lock
-   voltage would be 0.196, 0.300 and 0.175 V at tt, ss_cold and ff_hot. Attempt 2
-   (runs B and P): a replica bias centred on the extracted ring. A copy of the
+   voltage would be 0.196, 0.300 and 0.175 V at tt, ss_cold and ff_hot. Attempt 2:
+   a replica bias centred on the extracted ring (run B: the loop bench at every
+   corner and crossing, the ring and bias sweep at the three corners and a whole
+   ``signoff run signoff/core.toml``; run P: ``make presets`` with it in the whole
+   circuit, stopped after the first coarse runs). A copy of the
    follower and converter with its input at 0 V sets the converter's current at
    0 V, five times that current is taken out of the converter's diode, so the
    converter starts at about 0.2 V at every corner, the converter is short
