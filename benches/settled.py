@@ -72,7 +72,7 @@ def stored_start(key, presets=PRESETS):
         raise RunError(f"{presets.name} is not a table of starting points: {error}") from error
     if entry is None:
         return None
-    if not isinstance(entry.get("start"), dict) or "ref_shift_ps" not in entry["start"]:
+    if not isinstance(entry, dict) or not isinstance(entry.get("start"), dict) or "ref_shift_ps" not in entry["start"]:
         raise RunError(f"{presets.name}: the entry for this deck has no starting point")
     return entry["start"]
 

@@ -76,6 +76,9 @@ def test_garbled_table_fails(tmp_path):
     table.write_text(json.dumps({"starts": {"abc": {"start": {"preset_mid_v": 0.3}}}}))
     with pytest.raises(settled.RunError):
         settled.stored_start("abc", table)
+    table.write_text(json.dumps({"starts": {"abc": [0.3]}}))
+    with pytest.raises(settled.RunError):
+        settled.stored_start("abc", table)
 
 
 def write_start(folder, key, start=START):
