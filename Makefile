@@ -94,10 +94,20 @@ crossings: all
 # coarse runs of every bench that starts locked, stored so that CI can skip them
 PRESETS_OUT ?= $(BUILD)/presets
 
+# The planted power fault changes the pulser, so its power run gets a start of its own,
+# from a patched copy of the tree.
+POWER_FAULT := pulser_reset_foot_vdda
+FAULT_COPY := $(BUILD)/presets-copy
+
 presets: all layout
+	rm -rf $(FAULT_COPY) $(PRESETS_OUT) && mkdir -p $(FAULT_COPY)
+	tar -c --exclude=./build --exclude=./.git . | tar -x -C $(FAULT_COPY)
+	cd $(FAULT_COPY) && patch -s -p1 < tests/faults/$(POWER_FAULT).patch && $(MAKE) -s all layout
+	cd $(FAULT_COPY) && signoff sim benches/presets.toml preset_power --corner tt \
+		--out $(abspath $(PRESETS_OUT))/faults/$(POWER_FAULT) > $(abspath $(BUILD))/presets-fault.log 2>&1 & \
 	signoff sim benches/presets.toml preset_sweep preset_dnl preset_toggle preset_power \
-		--out $(PRESETS_OUT)
-	$(PYTHON) tools/presets.py $(PRESETS_OUT)/spec benches/presets.json
+		--out $(PRESETS_OUT); status=$$?; wait $$! || exit 1; exit $$status
+	$(PYTHON) tools/presets.py $(PRESETS_OUT)/spec $(PRESETS_OUT)/faults/$(POWER_FAULT)/spec benches/presets.json
 
 # every configuration in signoff/, whole
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

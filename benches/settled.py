@@ -124,19 +124,31 @@ def preset_line(start):
 
 
 def coarse_start(folder, coarse_deck, text, header, netlist, vdd):
-    """Starting point from the first coarse run that ends locked, each run starting where the last ended."""
+    """Starting point from the first coarse run that ends locked near where it started, each run
+    starting where the last ended. Past the last run, the last locked one stands."""
+    locked = None
     for count in range(1, COARSE_RUNS + 1):
         waves = simulate(folder, f"coarse{count}", text, COARSE_STOP_NS, "coarse.txt")
         try:
-            return {**coarse.start_point(waves, RELEASE_NS * 1e-9, vdd), "coarse_runs": count}
+            start = {**coarse.start_point(waves, RELEASE_NS * 1e-9, vdd), "coarse_runs": count}
+            locked = start
+            if not coarse.started_far(start) or count == COARSE_RUNS:
+                return start
+            # A mismatch sample can lock so far from the table voltage that the early phase misleads
+            print(f"settled: locked, but with {start['early_drift_ps']:.1f} ps of early drift; "
+                  f"running coarse run {count + 1} from its end", file=sys.stderr, flush=True)
         except coarse.NotLocked as error:
             if count == COARSE_RUNS:
-                raise
+                if locked is None:
+                    raise
+                print(f"settled: {error}; starting from coarse run {locked['coarse_runs']}",
+                      file=sys.stderr, flush=True)
+                return {**locked, "coarse_runs": count}
             # A mismatch sample can lock far enough from the table voltage to need more than one run
             print(f"settled: {error}; running coarse run {count + 1} from its end", file=sys.stderr, flush=True)
             start = coarse.start_point(waves, RELEASE_NS * 1e-9, vdd, need_lock=False)
-            text = with_shift(compose(coarse_deck.replace(TABLE_PRESET, preset_line(start)), header, netlist),
-                              f"{start['ref_shift_ps']:.1f}e-12")
+        text = with_shift(compose(coarse_deck.replace(TABLE_PRESET, preset_line(start)), header, netlist),
+                          f"{start['ref_shift_ps']:.1f}e-12")
 
 
 def run(bench, folder, header, netlist, vdd, preset_only=False):

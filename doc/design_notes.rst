@@ -139,7 +139,11 @@ the same devices in every run.
    the corner's table shift (``benches/fixture.spice``), and stops at 640 ns. It
    must be locked over its last 120 ns. If it is not, a further coarse run starts
    from the filter voltages at its end with the same shift, up to three runs in
-   all. A mismatch sample can lock 40 to 65 mV from the table voltage.
+   all. A mismatch sample can lock 40 to 65 mV from the table voltage. A run
+   that is locked at its end but ran more than 30 ps a period off 10 ns over its
+   first periods started too far from its lock voltage for its early phase to
+   hold, so a further run starts from its locked voltages and shift too. If
+   the last run is not locked at its end, the last locked run gives the start.
 2. The measured run starts both capacitors at the coarse run's locked voltages,
    plus what the coarse run lost before the release (the filter discharge is on
    while ``en`` is low, 7 to 10 mV), less the kick of the first comparison. It
@@ -170,8 +174,12 @@ coarse deck has a stored entry skips its coarse runs and prints
 ``coarse_runs = 0``. Any change to the circuit, the models or the deck changes the
 fingerprint, and the bench then runs its own coarse runs, which costs time but
 gives the same start. The table must be written again after each change to the
-circuit, by ``make presets`` or from the spec folder of a whole ``signoff run``
-(``python3 tools/presets.py build/signoff/dator/spec benches/presets.json``).
+circuit, by ``make presets`` or from the spec folders of a whole ``signoff run``
+(``python3 tools/presets.py build/signoff/dator/spec
+build/signoff/dator/faults/pulser_reset_foot_vdda/run/spec benches/presets.json``).
+The planted power fault changes the pulser, so its power run has a deck of its
+own, and ``make presets`` runs its coarse run in a patched copy of the tree so that
+the faults check skips it too.
 
 Every such bench fails if its last coarse run is not locked at its end, or if the
 loop is not locked over the measured window (every ring period within 10 ns ±
@@ -309,6 +317,17 @@ configurations side by side (about 4 minutes). What is left is the order of the
 runs: the lock bench, 25 to 27 CPU minutes a corner, started about 20 minutes in,
 and the planted power fault's own coarse and measured runs, 12 minutes, follow
 the rows.
+
+Two more attempts. The stored table now holds the planted power fault's start
+too, so the faults check runs only its measured run. A cap on the time step
+(``tran 50p STOP 0 200p`` in place of the default 50 ps) cut a 300 ns power run at
+tt from 147 to 112 CPU seconds, where the ring is held for more than half the run,
+but a whole DNL measured run at tt only from 1346 to 1283 CPU seconds (5%), so it
+was not adopted. ngspice's own accounting of that power run gives 130 of its 145
+seconds to loading the devices (22050 iterations of about 640 PSP transistors),
+so the cost follows the transistor count and the simulated time, and the rows
+need about 300 CPU minutes, 38 minutes on eight cores even if perfectly packed.
+
 Every transistor bench exceeds its line of the plan's CPU table, which assumed the
 speed of a plain ring.
 

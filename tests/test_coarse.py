@@ -115,3 +115,13 @@ def test_short_coarse_run_and_missing_node_fail():
     del waves["v(xdut.xlpf.mid)"]
     with pytest.raises(waveform.WaveformError):
         coarse.start_point(waves, RELEASE, VDD)
+
+
+def test_a_run_that_locked_far_from_its_start_is_run_again():
+    near = coarse.start_point(coarse_waves(drift=-10e-12), RELEASE, VDD)
+    assert not coarse.started_far(near)
+    for drift in (-45e-12, 45e-12):
+        far = coarse.start_point(coarse_waves(drift=drift), RELEASE, VDD)
+        assert coarse.started_far(far)
+    with pytest.raises(KeyError):
+        coarse.started_far({"ref_shift_ps": 900.0})

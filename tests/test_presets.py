@@ -119,3 +119,22 @@ def test_generator_refuses_a_run_that_did_not_simulate(tmp_path):
     write_start(tmp_path / "preset_dnl" / "tt", "k1", {**START, "coarse_runs": 0})
     with pytest.raises(presets.PresetError, match="stored point"):
         presets.collect(tmp_path)
+
+
+def test_generator_merges_a_planted_fault_run_under_its_name(tmp_path):
+    write_start(tmp_path / "spec" / "power" / "tt", "k1")
+    fault = tmp_path / "faults" / "pulser_slip" / "run" / "spec"
+    write_start(fault / "power" / "tt", "k2", {**START, "preset_mid_v": 0.31})
+    starts = presets.merge([tmp_path / "spec", fault])
+    assert starts["k1"]["run"] == "power/tt"
+    assert starts["k2"]["run"] == "pulser_slip:power/tt"
+    assert starts["k2"]["start"]["preset_mid_v"] == 0.31
+
+
+def test_generator_refuses_one_deck_with_two_starts(tmp_path):
+    write_start(tmp_path / "a" / "power" / "tt", "k1")
+    write_start(tmp_path / "b" / "power" / "tt", "k1", {**START, "preset_mid_v": 0.31})
+    with pytest.raises(presets.PresetError, match="different starts"):
+        presets.merge([tmp_path / "a", tmp_path / "b"])
+    write_start(tmp_path / "c" / "power" / "tt", "k1")
+    assert list(presets.merge([tmp_path / "a", tmp_path / "c"])) == ["k1"]

@@ -16,6 +16,10 @@ DRIFT_PERIODS = 3
 # Filter voltages are sampled this long before a reference edge, once the last pump pulse has spread
 SAMPLE_LEAD = 0.3e-9
 
+# Early drift beyond which a locked coarse run started too far from its lock voltage for its
+# early phase to stand for the measured run's
+EARLY_DRIFT_LIMIT = 30e-12
+
 # C2 over C1 + C2 of the loop filter (0.25 pF and 9.1 pF), for the voltage that the two settle to
 C2_SHARE = 0.25 / (0.25 + 9.1)
 
@@ -93,3 +97,8 @@ def start_point(waves, release, vdd, need_lock=True):
         "early_drift_ps": drift * 1e12,
         "ref_shift_ps": aligned_shift * 1e12,
     }
+
+
+def started_far(start):
+    """Whether a locked coarse run's early frequency error is too large for its shift to hold."""
+    return abs(start["early_drift_ps"]) > EARLY_DRIFT_LIMIT * 1e12

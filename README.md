@@ -127,8 +127,9 @@ datasheet's plots from a sign-off run folder.
 
 The benches that start locked skip their coarse runs where `benches/presets.json`
 holds the starting point of the same deck. Write that table again after every
-change to the circuit, with `make presets` or from a whole run
-(`python3 tools/presets.py build/signoff/dator/spec benches/presets.json`). A stale
+change to the circuit, with `make presets` or from a whole run and its planted
+power fault (`python3 tools/presets.py build/signoff/dator/spec
+build/signoff/dator/faults/pulser_reset_foot_vdda/run/spec benches/presets.json`). A stale
 table costs time, not figures: the benches then run their own coarse runs.
 
 ## Repository
