@@ -123,8 +123,12 @@ SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
 signoff: all layout
 	@$(MAKE) --no-print-directory -j$(words $(CONFIGS)) --output-sync=target $(SIGNOFF_RUNS)
 
+# Two runs a core, so that the lock bench's three runs, which come late in the rows'
+# order and take longest, start with the first ones
+SIGNOFF_JOBS ?= $(shell echo $$(( 2 * $$(nproc) )))
+
 signoff-%:
-	signoff run signoff/$*.toml
+	signoff run -j $(SIGNOFF_JOBS) signoff/$*.toml
 
 # build, unit tests, sign-off, then what is still open
 check: test signoff
