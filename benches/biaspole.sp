@@ -8,7 +8,8 @@ vsource vset 0 0.25
 rsource vset vctrl 1k
 iminsink imin vss 5u
 ilssink ils vss 5u
-xtrack itrack itrack vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1
+vtrack itrack itrackdiode 0
+xtrack itrackdiode itrackdiode vss vss sg13_lv_nmos w=0.5u l=2u ng=1 m=1
 
 * instantiate bias and held ring
 xbias vdda vss vctrl imin ils vbp vbn itrack bias
@@ -20,10 +21,6 @@ xring vdda vss vbp vbn hold
 + b[19] b[18] b[17] b[16] b[15] b[14] b[13] b[12] b[11] b[10] b[9] b[8] b[7] b[6]
 + b[5] b[4] b[3] b[2] b[1] b[0] ring
 
-* add bias rail wire as in the top level
-cwvbp vbp vdda 20f
-cwvbn vbn vss 20f
-
 * inject test currents, one node at a time
 iinjshift vss xbias.shift dc 0 ac 0
 iinjconv vss xbias.conv dc 0 ac 0
@@ -31,19 +28,14 @@ iinjvbn vss vbn dc 0 ac 0
 iinjvbp vss vbp dc 0 ac 0
 
 .control
-save vbn vbp xbias.shift xbias.conv @n.xbias.xmdn.nsg13_lv_nmos[gm] @n.xbias.xmrp.nsg13_lv_pmos[gm]
-+ @n.xbias.xmdn.nsg13_lv_nmos[ids] @n.xbias.xmrp.nsg13_lv_pmos[ids] @n.xtrack.nsg13_lv_nmos[ids]
-foreach vnow 0.25 0.35 0.45
+save vbn vbp xbias.shift xbias.conv i(vtrack)
+foreach vnow 0.25 0.35 0.45 0.55
   alter vsource = $vnow
 
-  * read the replica diodes at the operating point
+  * read itrack at the operating point
   op
-  let gmn = @n.xbias.xmdn.nsg13_lv_nmos[gm] * 1e3
-  let gmp = @n.xbias.xmrp.nsg13_lv_pmos[gm] * 1e3
-  let idn = abs(@n.xbias.xmdn.nsg13_lv_nmos[ids]) * 1e6
-  let idp = abs(@n.xbias.xmrp.nsg13_lv_pmos[ids]) * 1e6
-  let itr = abs(@n.xtrack.nsg13_lv_nmos[ids]) * 1e6
-  echo "biaspole: vctrl $vnow V, vbn diode $&gmn mS at $&idn uA, vbp diode $&gmp mS at $&idp uA, itrack $&itr uA"
+  let itr = i(vtrack) * 1e6
+  echo "biaspole: vctrl $vnow V, itrack $&itr uA"
 
   * find each node's corner from its driving-point impedance
   alter @iinjshift[acmag] = 1

@@ -410,25 +410,31 @@ set bias_devices {
     MLSD p 2    1    1   ils    ils    vdda
     MLSM p 1    1    1   shift  ils    vdda
     MF   p 8    0.5  1   vss    vctrl  shift
-    MC   n 0.5  5.3  1   conv   shift  vss
-    MCD  p 1.4  0.2  1   conv   conv   vdda
-    MCM  p 9.8  0.2  7   vbn    conv   vdda
-    MMM  p 16   1    8   vbn    imin   vdda
+    MC   n 0.4  0.9  1   conv   shift  vss
+    MCD  p 2.1  0.2  3   conv   conv   vdda
+    MCM  p 4.9  0.2  7   vbn    conv   vdda
+    MMM  p 24   1    12  vbn    imin   vdda
     MMD  p 10   1    5   imin   imin   vdda
     MDN  n 2.5  0.15 1   vbn    vbn    vss
     MRN  n 2.5  0.15 1   vbp    vbn    vss
     MRP  p 3.5  0.15 1   vbp    vbp    vdda
     MT   p 0.28 0.15 1   itrack vbp    vdda
+    MLS2 p 1    1    1   shift2 ils    vdda
+    MF2  p 8    0.5  1   vss    vss    shift2
+    MC2  n 0.4  0.9  1   sd     shift2 vss
+    MSD  p 0.4  0.2  1   sd     sd     vdda
+    MSB  p 2    0.2  5   conv   sd     vdda
 }
 
 # group the devices in rows of one well each, left to right, after the net of the well or substrate
 set bias_groups {
-    vss   {MC MDN MRN}
-    vdda  {MLSD MLSM MCD MCM MMD MMM MRP MT}
-    shift {MF}
+    vss    {MC MC2 MDN MRN}
+    vdda   {MLSD MLSM MLS2 MCD MSD MSB MCM MMD MMM MRP MT}
+    shift  {MF}
+    shift2 {MF2}
 }
 set bias_ports {vdda vss vctrl imin ils vbp vbn itrack}
-set bias_nets {vss vdda vctrl imin ils shift conv vbn vbp itrack}
+set bias_nets {vss vdda vctrl imin ils shift shift2 conv sd vbn vbp itrack}
 
 set y_dev 1.2
 set tap_strip {0.2 0.5}
@@ -480,7 +486,9 @@ set mirror 0
 # stack the buses above the tallest device
 set tallest 0
 foreach {name kind width l fingers drain gate source} $bias_devices {
-    set w [expr {$width / $fingers}]
+    # Divide as reals. Tcl divides integers to an integer, and 2 over 5 fingers
+    # drew MSB with no diffusion.
+    set w [expr {double($width) / $fingers}]
     set device($name) [list $kind $fingers $w $l $drain $gate $source]
     set tallest [expr {max($tallest, $w, 0.3)}]
 }

@@ -37,16 +37,16 @@ N -420 -20 -300 -20 {lab=vctrl}
 C {sg13g2_pr/sg13_lv_pmos.sym} -280 -20 0 0 {name=MF l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -260 -20 -260 -50 {lab=shift}
 C {lab_pin.sym} -260 10 2 0 {name=l5 lab=vss}
-T {follower in its own well, shift is vctrl plus one Vsg so the converter starts just below vctrl = 0} -420 40 0 0 0.2 0.2 {}
+T {follower in its own well, shift is vctrl plus one Vsg so MC starts just below vctrl = 0} -420 40 0 0 0.2 0.2 {}
 T {vctrl to current} -140 -320 0 0 0.3 0.3 {}
 N -260 -110 -160 -110 {lab=shift}
 N -160 -110 -160 100 {lab=shift}
 N -160 100 -120 100 {lab=shift}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 100 0 0 {name=MC l=5.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 100 0 0 {name=MC l=0.9u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 130 2 0 {name=l6 lab=vss}
 C {lab_pin.sym} -80 100 2 0 {name=l7 lab=vss}
-T {square-law converter without degeneration, its gain grows toward the larger lock current of the slow corner} -140 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 -200 0 0 {name=MCD l=0.2u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {square-law converter without degeneration, short because MC2 removes its current at vctrl = 0, so its gate keeps the shift pole high} -140 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 -200 0 0 {name=MCD l=0.2u w=0.7u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 -230 2 0 {name=l8 lab=vdda}
 C {lab_pin.sym} -80 -200 2 0 {name=l9 lab=vdda}
 N -120 -200 -140 -200 {lab=conv}
@@ -58,16 +58,16 @@ C {lab_wire.sym} -80 -40 0 0 {name=l25 lab=conv}
 N -80 -140 0 -140 {lab=conv}
 N 0 -140 0 -200 {lab=conv}
 N 0 -200 60 -200 {lab=conv}
-T {conv diode, short for the conv pole} -140 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 80 -200 0 0 {name=MCM l=0.2u w=1.4u ng=1 m=7 model=sg13_lv_pmos spiceprefix=X}
+T {conv diode, three short, narrow fingers for the conv pole, because it carries only the net converter current} -140 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 -200 0 0 {name=MCM l=0.2u w=0.7u ng=1 m=7 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 100 -230 2 0 {name=l10 lab=vdda}
 C {lab_pin.sym} 100 -200 2 0 {name=l11 lab=vdda}
-T {1:7 into the vbn diode} 40 -300 0 0 0.2 0.2 {}
+T {3:7 into the vbn diode} 40 -300 0 0 0.2 0.2 {}
 T {minimum current} 160 -380 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=MMM l=1u w=2u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=MMM l=1u w=2u ng=1 m=12 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -230 2 0 {name=l12 lab=vdda}
 C {lab_pin.sym} 220 -200 2 0 {name=l13 lab=vdda}
-T {8 uA of imin keeps the ring above 33.4 MHz at vctrl = 0 at ss_cold} 160 -340 0 0 0.2 0.2 {}
+T {12 uA of imin keeps the ring above 33.4 MHz at vctrl = 0 at ss_cold, because the converter adds nothing at 0 V} 160 -340 0 0 0.2 0.2 {}
 N 180 -200 160 -200 {lab=imin}
 N 160 -200 160 -260 {lab=imin}
 N 160 -260 300 -260 {lab=imin}
@@ -119,3 +119,42 @@ C {lab_pin.sym} 380 -70 2 0 {name=l22 lab=vdda}
 C {lab_pin.sym} 380 -40 2 0 {name=l23 lab=vdda}
 N 380 -10 380 40 {lab=itrack}
 T {itrack, 1/12.5 of the vbp diode current, about 2.5 uA at lock at tt} 400 60 0 0 0.2 0.2 {}
+T {residual replica} -460 340 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -280 420 0 0 {name=MLS2 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -260 390 2 0 {name=l29 lab=vdda}
+C {lab_pin.sym} -260 420 2 0 {name=l30 lab=vdda}
+C {lab_pin.sym} -300 420 0 0 {name=l31 lab=ils}
+T {copy of MLSM} -440 380 0 0 0.2 0.2 {}
+N -260 450 -260 480 {lab=shift2}
+N -260 480 -260 510 {lab=shift2}
+C {lab_wire.sym} -260 495 0 0 {name=l32 lab=shift2}
+C {sg13g2_pr/sg13_lv_pmos.sym} -280 540 0 0 {name=MF2 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -260 540 -260 510 {lab=shift2}
+C {lab_pin.sym} -260 570 2 0 {name=l33 lab=vss}
+C {lab_pin.sym} -300 540 0 0 {name=l34 lab=vss}
+T {copy of MF with its gate at vss} -440 600 0 0 0.2 0.2 {}
+N -260 480 -160 480 {lab=shift2}
+N -160 480 -160 600 {lab=shift2}
+N -160 600 -120 600 {lab=shift2}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 600 0 0 {name=MC2 l=0.9u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -80 630 2 0 {name=l35 lab=vss}
+C {lab_pin.sym} -80 600 2 0 {name=l36 lab=vss}
+T {copy of MC, draws the converter's current at vctrl = 0} -140 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 420 0 0 {name=MSD l=0.2u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -80 390 2 0 {name=l37 lab=vdda}
+C {lab_pin.sym} -80 420 2 0 {name=l38 lab=vdda}
+N -120 420 -140 420 {lab=sd}
+N -140 420 -140 480 {lab=sd}
+N -140 480 -80 480 {lab=sd}
+N -80 450 -80 480 {lab=sd}
+N -80 480 -80 570 {lab=sd}
+C {lab_wire.sym} -80 530 0 0 {name=l39 lab=sd}
+N -20 480 -80 480 {lab=sd}
+N -20 420 -20 480 {lab=sd}
+N 0 420 -20 420 {lab=sd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 20 420 0 0 {name=MSB l=0.2u w=0.4u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 40 390 2 0 {name=l40 lab=vdda}
+C {lab_pin.sym} 40 420 2 0 {name=l41 lab=vdda}
+C {lab_pin.sym} 40 450 2 0 {name=l42 lab=conv}
+T {five times the current at vctrl = 0 taken from conv, so the converter starts at about 0.2 V at every corner and adds nothing below} 80 400 0 0 0.2 0.2 {}
+T {small diode, MC2 carries only 1.4 to 2.3 uA} -140 330 0 0 0.2 0.2 {}
