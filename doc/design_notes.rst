@@ -23,14 +23,19 @@ Ring
    node carries a 3 fF wire estimate, which LVS leaves out.
 
 Replica bias
-   ``ils`` biases a PMOS follower that level-shifts ``vctrl`` onto a long NMOS, so
-   the control current starts just below 0 V and grows with ``vctrl`` as a square
-   law. ``imin`` adds the fixed minimum current, mirrored from the pump
-   reference, that keeps the ring above 33.4 MHz with ``vctrl`` at 0 V. The sum
-   drives the replica diodes, each one finger of a stage's starving device, so
-   the bias carries half a stage's current in each branch. ``itrack`` is a
-   1/12.5 copy of the ``vbp`` branch current for the pump. No decoupling is added
-   to either rail.
+   ``ils`` biases a PMOS follower that level-shifts ``vctrl`` onto a short NMOS
+   converter (0.4/0.9 µm), whose current grows with ``vctrl`` as a square law. A
+   copy of the follower and converter with its input at 0 V draws the converter's
+   current at 0 V, and five times that current is taken out of the converter's
+   diode, so the converter adds current only above about 0.2 V at every corner.
+   Its net current is mirrored 3:7 into the ``vbn`` diode. ``imin`` adds a fixed
+   12 µA, mirrored from the pump reference, that keeps the ring above 33.4 MHz
+   with ``vctrl`` at 0 V. The sum drives the replica diodes, each one finger of a
+   stage's starving device, so the bias carries half a stage's current in each
+   branch. ``itrack`` copies the ``vbp`` branch current for the pump through a
+   long PMOS (0.28/0.9 µm), 0.78 µA at lock at tt. Against the short ``vbp``
+   diode its share rises at ss_cold and falls at ff_hot, opposite to Kvco. No
+   decoupling is added to either rail.
 
 PFD
    Two static flip-flops with D high, reset by a NAND3 of both outputs, ``en`` and
@@ -396,7 +401,8 @@ period, steps it by 4 mV for the dynamic Kvco, fits a delay to the period's
 response (the bias poles and the ring's own averaging), runs the pump at the
 locked vctrl, takes the filter's impedance from an .ac run and adds the
 half-period sampling delay. The dump follower's loop is opened in a copy of the
-pump. Runs of ``signoff sim`` at each corner and crossing.
+pump. Runs of ``signoff sim`` at each corner and crossing, with the extracted ring
+and bias and the schematic pump and filter.
 
 .. list-table::
    :header-rows: 1
@@ -410,105 +416,114 @@ pump. Runs of ``signoff sim`` at each corner and crossing.
      - Phase margin (deg)
      - Follower margin (deg)
    * - tt
-     - 0.275
-     - 212
-     - 9.72
+     - 0.300
+     - 326
+     - 6.50
      - 0
-     - 4.87
-     - 55.1
-     - 87.2
+     - 5.02
+     - 57.9
+     - 86.5
    * - ss_cold
-     - 0.397
-     - 129
-     - 10.20
-     - -36%
-     - 3.43
-     - 59.5
-     - 87.2
+     - 0.365
+     - 247
+     - 7.19
+     - -16%
+     - 4.56
+     - 59.7
+     - 86.8
    * - ff_hot
-     - 0.290
-     - 195
-     - 10.26
-     - -3%
-     - 4.45
-     - 53.0
-     - 90.9
-   * - ss, 1.08 V, 125 C
-     - 0.641
-     - 52
-     - 9.36
-     - -76%
-     - 1.50
-     - 50.8
-     - 90.3
-   * - ss, 1.32 V, -40 C
-     - 0.242
-     - 246
-     - 9.95
-     - +19%
-     - 6.18
-     - 54.2
-     - 87.6
-   * - ff, 1.08 V, -40 C
-     - 0.193
-     - 255
-     - 10.01
-     - +23%
-     - 5.43
-     - 54.5
-     - 88.5
-   * - ff, 1.08 V, 125 C
-     - 0.330
-     - 161
-     - 9.27
-     - -28%
-     - 3.43
-     - 53.0
-     - 87.2
-   * - tt, passives wcs
-     - 0.291
-     - 225
-     - 9.18
-     - 0
-     - 5.29
-     - 55.8
-     - 87.4
-   * - tt, passives bcs
-     - 0.256
-     - 201
-     - 10.39
+     - 0.313
+     - 371
+     - 5.80
      - +1%
-     - 4.57
-     - 54.8
-     - 87.5
+     - 4.73
+     - 52.8
+     - 86.5
+   * - ss, 1.08 V, 125 C
+     - 0.479
+     - 146
+     - 5.87
+     - -60%
+     - 2.39
+     - 57.6
+     - 86.8
+   * - ss, 1.32 V, -40 C
+     - 0.278
+     - 368
+     - 7.32
+     - +27%
+     - 6.72
+     - 52.7
+     - 87.1
+   * - ff, 1.08 V, -40 C
+     - 0.255
+     - 472
+     - 7.10
+     - +58%
+     - 6.97
+     - 51.5
+     - 86.2
+   * - ff, 1.08 V, 125 C
+     - 0.325
+     - 299
+     - 5.46
+     - -23%
+     - 3.70
+     - 52.7
+     - 86.2
+   * - tt, passives wcs
+     - 0.309
+     - 346
+     - 5.94
+     - -3%
+     - 5.26
+     - 56.8
+     - 86.9
+   * - tt, passives bcs
+     - 0.290
+     - 326
+     - 7.21
+     - +11%
+     - 5.08
+     - 55.3
+     - 86.1
 
-Both margins hold at every corner and crossing. Icp·Kvco stays within 30% of tt
-except at ss_cold (-36%) and at ss with 1.08 V and 125 C (-76%). There the
-converter's gain falls, and ``itrack`` follows the ring's current but not its
-gain. The pump draws 45.8 µW at tt (operating point at 0.28 V), more than the
-plan's 35 µW, mostly for the follower's 10 µA tail.
+Both margins hold at every corner and crossing. Icp·Kvco at tt is 2120
+µA·MHz/V, against 2064 with the schematic ring and bias, because ``itrack`` was cut
+to 0.78 µA to offset the higher Kvco (326 MHz/V) of the bias centred on the
+extracted ring. It stays within 30% of tt at ss_cold, ff_hot and three crossings, but
+not at ss with 1.08 V and 125 C (-60%) or at ff with 1.08 V and -40 C (+58%).
+There Kvco alone is 55% under and 45% over that at tt, and the reference's share
+of the pump current alone would leave them at -59% and +47% (DC sweeps of the
+extracted bias, outside the benches), so no size of ``MT`` brings them within
+30%. The pump's power was last measured with the schematic ring and bias
+(45.8 µW at tt, operating point at 0.28 V), with about 50% more pump current
+than now.
 
 Crossed corners
 ---------------
 
 ``make crossings`` runs the ring and bias sweep and the loop bench at the four
 crossings of process, supply and temperature and at tt with the passives at both
-ends. Both tables above hold its figures. What failed there:
+ends. The loop table above holds the loop bench's figures on the extracted ring
+and bias, and the ring and bias sweep table still holds the schematic's. What
+failed there:
 
-- ss with 1.08 V and 125 C: vctrl at lock is 0.641 V, above the 0.5 V planned as
-  the pump's range at 1.08 V, Kvco falls to 53 MHz/V and Icp·Kvco to 24% of tt.
-  The loop stays stable (50.8 degrees), with a 1.5 MHz crossover.
-- ff with 1.08 V and -40 C: vctrl at lock is 0.203 V (0.193 V in the loop bench),
-  under the planned 0.25 V.
+- ss with 1.08 V and 125 C: vctrl at lock is 0.479 V, inside the 0.5 V planned
+  as the pump's range at 1.08 V, but Kvco falls to 146 MHz/V and Icp·Kvco to 40%
+  of tt. The loop stays stable (57.6 degrees), with a 2.39 MHz crossover.
+- ff with 1.08 V and -40 C: vctrl at lock is 0.255 V, just inside the planned
+  0.25 V, but Kvco rises to 472 MHz/V and Icp·Kvco to 158% of tt. The phase
+  margin is 51.5 degrees.
 - The B-tap rise and fall differ by up to 51 ps at ss_cold and 36 ps at ss with
-  1.08 V and 125 C, against 15 ps that the DNL budget allows.
+  1.08 V and 125 C on the schematic ring, against 15 ps that the DNL budget
+  allows.
 
 The square-law converter follows mobility, so it is strongest cold and at ff,
-while the ring needs more current at ss and low supply. The vbn diode needs about
-30 µA at lock at ff and 57 µA at ss_cold (bias DC sweeps). Full rppd degeneration
-removes the temperature term, but rppd is at its wcs end at ss, so process then
-pulls the wrong way, and the spread of lock voltages only shrinks from 0.55 to
-0.43 V against a 0.25 V window. A converter share that rises at ss and low supply
+while the ring needs more current at ss and low supply. Centring the converter
+on the extracted ring brought every lock voltage into 0.255 to 0.479 V, but Kvco
+still spans 146 to 472 MHz/V over the crossings while the pump current spans
+5.46 to 7.32 µA. A converter gain that rises at ss and low supply
 (threshold-referenced, for example) is still needed. These cases stay open in
 ``signoff/pending``.
 

@@ -418,7 +418,7 @@ set bias_devices {
     MDN  n 2.5  0.15 1   vbn    vbn    vss
     MRN  n 2.5  0.15 1   vbp    vbn    vss
     MRP  p 3.5  0.15 1   vbp    vbp    vdda
-    MT   p 0.28 0.15 1   itrack vbp    vdda
+    MT   p 0.28 0.9  1   itrack vbp    vdda
     MLS2 p 1    1    1   shift2 ils    vdda
     MF2  p 8    0.5  1   vss    vss    shift2
     MC2  n 0.4  0.9  1   sd     shift2 vss

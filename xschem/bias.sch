@@ -114,11 +114,11 @@ N 260 0 300 0 {lab=vbp}
 T {vbp diode, one finger of MPS, holds the vbp pole above 100 MHz at ff_hot} 400 -120 0 0 0.2 0.2 {}
 N 300 0 300 -40 {lab=vbp}
 N 300 -40 340 -40 {lab=vbp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 -40 0 0 {name=MT l=0.15u w=0.28u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 -40 0 0 {name=MT l=0.9u w=0.28u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 -70 2 0 {name=l22 lab=vdda}
 C {lab_pin.sym} 380 -40 2 0 {name=l23 lab=vdda}
 N 380 -10 380 40 {lab=itrack}
-T {itrack, 1/12.5 of the vbp diode current, about 2.5 uA at lock at tt} 400 60 0 0 0.2 0.2 {}
+T {itrack, 0.8 uA at lock at tt for the pump gain of the schematic loop, long so that its share of the vbp current rises at ss_cold and falls at ff_hot, opposite to Kvco} 400 60 0 0 0.2 0.2 {}
 T {residual replica} -460 340 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -280 420 0 0 {name=MLS2 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -260 390 2 0 {name=l29 lab=vdda}
