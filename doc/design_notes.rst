@@ -34,10 +34,13 @@ Replica bias
 
 PFD
    Two static flip-flops with D high, reset by a NAND3 of both outputs, ``en`` and
-   the inverted ``pfd_hold``. The lap controller releases ``pfd_hold`` on the
-   falling reference edge before it releases the ring, so the first comparison is
-   the releasing reference edge against the ring's first tap-0 edge: a short UP
-   pulse at every corner.
+   the inverted ``pfd_hold``. Each pump drive pair comes from one flip-flop output
+   alone. Two inverters make ``up`` (or ``dn``), and an always-on pass gate and one
+   inverter make its complement, so both halves of a pump switch turn on and off
+   together and their gate charge cancels on ``vctrl``. The lap controller releases
+   ``pfd_hold`` on the falling reference edge before it releases the ring, so the
+   first comparison is the releasing reference edge against the ring's first tap-0
+   edge: a short UP pulse at every corner.
 
 Charge pump
    A self-biased Vgs/R reference of 2.5 µA on a 157.6 kΩ rppd, with a start-up
@@ -47,10 +50,12 @@ Charge pump
    come from one PMOS diode, so an error in that copy is common to both, and
    self-cascoded tops keep them within 1.5% from 0.3 to 0.5 V (DC sweep). The
    pump steers its current through transmission gates into ``vctrl`` or into a
-   1 pF dump node that a follower with a 10 µA tail holds at ``vctrl``. ``imin``
-   and ``ils`` are NMOS mirror drains of about 5 µA each. While ``en`` is low the
-   reference is off, the switches are open and a stacked NMOS pair discharges the
-   filter.
+   1 pF dump node that a follower with a 10 µA tail holds at ``vctrl``. The
+   switches are small (0.5 µm NMOS, 1 µm PMOS), because 10 µA needs little drive
+   and whatever gate charge they do not cancel lands on ``vctrl`` at every
+   comparison. ``imin`` and ``ils`` are NMOS mirror drains of about 5 µA each.
+   While ``en`` is low the reference is off, the switches are open and a stacked
+   NMOS pair discharges the filter.
 
 Loop filter
    rppd R of 15.0 kΩ in series with a cap_cmim C1 of 9.1 pF, and a cap_cmim C2 of

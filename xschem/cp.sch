@@ -153,22 +153,22 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 2600 100 0 0 {name=M35 l=1u w=8u ng=1 m=2 model=s
 T {self-cascode top, 8 um keeps the charge on px small} 2630 34 0 0 0.13 0.13 {}
 C {lab_pin.sym} 2620 50 0 1 {name=l59 sig_type=std_logic lab=pxm}
 C {lab_pin.sym} 2620 180 0 1 {name=l60 sig_type=std_logic lab=px}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 260 0 0 {name=M36 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {up switch, well at px for a low Vsg at 1.08 V} 2730 208 0 0 0.13 0.13 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 260 0 0 {name=M37 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {up switch, NMOS half for low vctrl} 2830 194 0 0 0.13 0.13 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2540 260 0 0 {name=M38 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {up dump gate, well at px} 2570 208 0 0 0.13 0.13 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2440 260 0 0 {name=M39 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {up dump gate} 2470 194 0 0 0.13 0.13 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 380 0 0 {name=M40 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {down switch} 2830 328 0 0 0.13 0.13 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 380 0 0 {name=M41 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {down switch, well at nx} 2730 314 0 0 0.13 0.13 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2440 380 0 0 {name=M42 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {down dump gate} 2470 328 0 0 0.13 0.13 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2540 380 0 0 {name=M43 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {down dump gate, well at nx} 2570 314 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 260 0 0 {name=M36 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {up switch, well at px for a low Vsg at 1.08 V, small for little gate charge} 2730 208 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 260 0 0 {name=M37 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {up switch, NMOS half for low vctrl, small for little gate charge} 2830 194 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2540 260 0 0 {name=M38 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {up dump gate, well at px, sized as the switch} 2570 208 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2440 260 0 0 {name=M39 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {up dump gate, sized as the switch} 2470 194 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 380 0 0 {name=M40 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {down switch, small for little gate charge} 2830 328 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 380 0 0 {name=M41 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {down switch, well at nx, small for little gate charge} 2730 314 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2440 380 0 0 {name=M42 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {down dump gate, sized as the switch} 2470 328 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2540 380 0 0 {name=M43 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {down dump gate, well at nx, sized as the switch} 2570 314 0 0 0.13 0.13 {}
 C {lab_pin.sym} 2680 260 0 0 {name=l61 sig_type=std_logic lab=upb}
 C {lab_pin.sym} 2780 260 0 0 {name=l62 sig_type=std_logic lab=up}
 C {lab_pin.sym} 2520 260 0 0 {name=l63 sig_type=std_logic lab=up}

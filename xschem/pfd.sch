@@ -231,54 +231,102 @@ C {lab_pin.sym} 760 1740 0 0 {name=l142 lab=qbd}
 C {lab_pin.sym} 800 1710 0 0 {name=l143 lab=dn_qn}
 C {lab_pin.sym} 800 1740 0 0 {name=l144 lab=vdda}
 T {stacked NOR pull-up} 820 1660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1960 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1930 0 0 {name=l145 lab=upb}
-C {lab_pin.sym} -20 1960 0 0 {name=l146 lab=qu}
-C {lab_pin.sym} 20 1990 0 0 {name=l147 lab=vss}
-C {lab_pin.sym} 20 1960 0 0 {name=l148 lab=vss}
-T {drives up switch and dump} 40 1880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 1960 0 0 {name=M2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 1990 0 0 {name=l149 lab=upb}
-C {lab_pin.sym} 240 1960 0 0 {name=l150 lab=qu}
-C {lab_pin.sym} 280 1930 0 0 {name=l151 lab=vdda}
-C {lab_pin.sym} 280 1960 0 0 {name=l152 lab=vdda}
-T {drives up switch and dump} 300 1880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1960 0 0 {name=MU19 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1930 0 0 {name=l225 lab=up_inverted}
+C {lab_pin.sym} -20 1960 0 0 {name=l226 lab=qu}
+C {lab_pin.sym} 20 1990 0 0 {name=l227 lab=vss}
+C {lab_pin.sym} 20 1960 0 0 {name=l228 lab=vss}
+T {up delay, small like the pass gate} 40 1880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 1960 0 0 {name=MU20 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 1990 0 0 {name=l229 lab=up_inverted}
+C {lab_pin.sym} 240 1960 0 0 {name=l230 lab=qu}
+C {lab_pin.sym} 280 1930 0 0 {name=l231 lab=vdda}
+C {lab_pin.sym} 280 1960 0 0 {name=l232 lab=vdda}
+T {up delay, small like the pass gate} 300 1880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1960 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 1930 0 0 {name=l153 lab=up}
-C {lab_pin.sym} 500 1960 0 0 {name=l154 lab=qbu}
-C {lab_pin.sym} 540 1990 0 0 {name=l155 lab=vss}
-C {lab_pin.sym} 540 1960 0 0 {name=l156 lab=vss}
+C {lab_pin.sym} 540 1930 0 0 {name=l233 lab=up}
+C {lab_pin.sym} 500 1960 0 0 {name=l234 lab=up_inverted}
+C {lab_pin.sym} 540 1990 0 0 {name=l235 lab=vss}
+C {lab_pin.sym} 540 1960 0 0 {name=l236 lab=vss}
 T {drives up switch and dump} 560 1880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 1960 0 0 {name=M4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 1990 0 0 {name=l157 lab=up}
-C {lab_pin.sym} 760 1960 0 0 {name=l158 lab=qbu}
-C {lab_pin.sym} 800 1930 0 0 {name=l159 lab=vdda}
-C {lab_pin.sym} 800 1960 0 0 {name=l160 lab=vdda}
+C {lab_pin.sym} 800 1990 0 0 {name=l237 lab=up}
+C {lab_pin.sym} 760 1960 0 0 {name=l238 lab=up_inverted}
+C {lab_pin.sym} 800 1930 0 0 {name=l239 lab=vdda}
+C {lab_pin.sym} 800 1960 0 0 {name=l240 lab=vdda}
 T {drives up switch and dump} 820 1880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1960 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 1930 0 0 {name=l161 lab=dnb}
-C {lab_pin.sym} 1020 1960 0 0 {name=l162 lab=qd}
-C {lab_pin.sym} 1060 1990 0 0 {name=l163 lab=vss}
-C {lab_pin.sym} 1060 1960 0 0 {name=l164 lab=vss}
-T {drives down switch and dump} 1080 1880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1960 0 0 {name=M6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 1990 0 0 {name=l165 lab=dnb}
-C {lab_pin.sym} 1280 1960 0 0 {name=l166 lab=qd}
-C {lab_pin.sym} 1320 1930 0 0 {name=l167 lab=vdda}
-C {lab_pin.sym} 1320 1960 0 0 {name=l168 lab=vdda}
-T {drives down switch and dump} 1340 1880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2180 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2150 0 0 {name=l169 lab=dn}
-C {lab_pin.sym} -20 2180 0 0 {name=l170 lab=qbd}
-C {lab_pin.sym} 20 2210 0 0 {name=l171 lab=vss}
-C {lab_pin.sym} 20 2180 0 0 {name=l172 lab=vss}
-T {drives down switch and dump} 40 2100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 2180 0 0 {name=M8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 2210 0 0 {name=l173 lab=dn}
-C {lab_pin.sym} 240 2180 0 0 {name=l174 lab=qbd}
-C {lab_pin.sym} 280 2150 0 0 {name=l175 lab=vdda}
-C {lab_pin.sym} 280 2180 0 0 {name=l176 lab=vdda}
-T {drives down switch and dump} 300 2100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1960 0 0 {name=MU21 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 1930 0 0 {name=l241 lab=up_passed}
+C {lab_pin.sym} 1020 1960 0 0 {name=l242 lab=vdda}
+C {lab_pin.sym} 1060 1990 0 0 {name=l243 lab=qu}
+C {lab_pin.sym} 1060 1960 0 0 {name=l244 lab=vss}
+T {always-on pass gate, one small inverter delay} 1080 1880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1960 0 0 {name=MU22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 1990 0 0 {name=l245 lab=up_passed}
+C {lab_pin.sym} 1280 1960 0 0 {name=l246 lab=vss}
+C {lab_pin.sym} 1320 1930 0 0 {name=l247 lab=qu}
+C {lab_pin.sym} 1320 1960 0 0 {name=l248 lab=vdda}
+T {always-on pass gate, one small inverter delay} 1340 1880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1960 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 1930 0 0 {name=l249 lab=upb}
+C {lab_pin.sym} 1540 1960 0 0 {name=l250 lab=up_passed}
+C {lab_pin.sym} 1580 1990 0 0 {name=l251 lab=vss}
+C {lab_pin.sym} 1580 1960 0 0 {name=l252 lab=vss}
+T {drives up switch and dump} 1600 1880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 1960 0 0 {name=M2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1840 1990 0 0 {name=l253 lab=upb}
+C {lab_pin.sym} 1800 1960 0 0 {name=l254 lab=up_passed}
+C {lab_pin.sym} 1840 1930 0 0 {name=l255 lab=vdda}
+C {lab_pin.sym} 1840 1960 0 0 {name=l256 lab=vdda}
+T {drives up switch and dump} 1860 1880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2180 0 0 {name=MD19 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2150 0 0 {name=l257 lab=dn_inverted}
+C {lab_pin.sym} -20 2180 0 0 {name=l258 lab=qd}
+C {lab_pin.sym} 20 2210 0 0 {name=l259 lab=vss}
+C {lab_pin.sym} 20 2180 0 0 {name=l260 lab=vss}
+T {down delay, small like the pass gate} 40 2100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 2180 0 0 {name=MD20 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 2210 0 0 {name=l261 lab=dn_inverted}
+C {lab_pin.sym} 240 2180 0 0 {name=l262 lab=qd}
+C {lab_pin.sym} 280 2150 0 0 {name=l263 lab=vdda}
+C {lab_pin.sym} 280 2180 0 0 {name=l264 lab=vdda}
+T {down delay, small like the pass gate} 300 2100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 2180 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 2150 0 0 {name=l265 lab=dn}
+C {lab_pin.sym} 500 2180 0 0 {name=l266 lab=dn_inverted}
+C {lab_pin.sym} 540 2210 0 0 {name=l267 lab=vss}
+C {lab_pin.sym} 540 2180 0 0 {name=l268 lab=vss}
+T {drives down switch and dump} 560 2100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 2180 0 0 {name=M8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 2210 0 0 {name=l269 lab=dn}
+C {lab_pin.sym} 760 2180 0 0 {name=l270 lab=dn_inverted}
+C {lab_pin.sym} 800 2150 0 0 {name=l271 lab=vdda}
+C {lab_pin.sym} 800 2180 0 0 {name=l272 lab=vdda}
+T {drives down switch and dump} 820 2100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2180 0 0 {name=MD21 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 2150 0 0 {name=l273 lab=dn_passed}
+C {lab_pin.sym} 1020 2180 0 0 {name=l274 lab=vdda}
+C {lab_pin.sym} 1060 2210 0 0 {name=l275 lab=qd}
+C {lab_pin.sym} 1060 2180 0 0 {name=l276 lab=vss}
+T {always-on pass gate, one small inverter delay} 1080 2100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 2180 0 0 {name=MD22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 2210 0 0 {name=l277 lab=dn_passed}
+C {lab_pin.sym} 1280 2180 0 0 {name=l278 lab=vss}
+C {lab_pin.sym} 1320 2150 0 0 {name=l279 lab=qd}
+C {lab_pin.sym} 1320 2180 0 0 {name=l280 lab=vdda}
+T {always-on pass gate, one small inverter delay} 1340 2100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 2180 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 2150 0 0 {name=l281 lab=dnb}
+C {lab_pin.sym} 1540 2180 0 0 {name=l282 lab=dn_passed}
+C {lab_pin.sym} 1580 2210 0 0 {name=l283 lab=vss}
+C {lab_pin.sym} 1580 2180 0 0 {name=l284 lab=vss}
+T {drives down switch and dump} 1600 2100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 2180 0 0 {name=M6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1840 2210 0 0 {name=l285 lab=dnb}
+C {lab_pin.sym} 1800 2180 0 0 {name=l286 lab=dn_passed}
+C {lab_pin.sym} 1840 2150 0 0 {name=l287 lab=vdda}
+C {lab_pin.sym} 1840 2180 0 0 {name=l288 lab=vdda}
+T {drives down switch and dump} 1860 2100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=M9 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2370 0 0 {name=l177 lab=both}
 C {lab_pin.sym} -20 2400 0 0 {name=l178 lab=qu}
