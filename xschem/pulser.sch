@@ -168,12 +168,12 @@ T {Open detector, same shape as the close detector} 0 1490 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1650 0 0 {name=MDO1P l=0.2u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1620 0 0 {name=l123 lab=vdda}
 C {lab_pin.sym} 20 1680 0 0 {name=l124 lab=open_d1}
-C {lab_pin.sym} -20 1650 0 0 {name=l125 lab=b0}
+C {lab_pin.sym} -20 1650 0 0 {name=l125 lab=b0_buffered}
 C {lab_pin.sym} 20 1650 0 0 {name=l126 lab=vdda}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1750 0 0 {name=MDO1N l=0.2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1720 0 0 {name=l127 lab=open_d1}
 C {lab_pin.sym} 20 1780 0 0 {name=l128 lab=vss}
-C {lab_pin.sym} -20 1750 0 0 {name=l129 lab=b0}
+C {lab_pin.sym} -20 1750 0 0 {name=l129 lab=b0_buffered}
 C {lab_pin.sym} 20 1750 0 0 {name=l130 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 1650 0 0 {name=MDO2P l=0.2u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 1620 0 0 {name=l131 lab=vdda}
@@ -198,7 +198,7 @@ C {lab_pin.sym} 620 1750 0 0 {name=l146 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 1650 0 0 {name=MSOP0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1620 0 0 {name=l147 lab=vdda}
 C {lab_pin.sym} 920 1680 0 0 {name=l148 lab=set_n}
-C {lab_pin.sym} 880 1650 0 0 {name=l149 lab=b0}
+C {lab_pin.sym} 880 1650 0 0 {name=l149 lab=b0_buffered}
 C {lab_pin.sym} 920 1650 0 0 {name=l150 lab=vdda}
 T {same NAND as the close detector} 960 1610 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1650 0 0 {name=MSOP1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -214,7 +214,7 @@ C {lab_pin.sym} 1320 1650 0 0 {name=l158 lab=vdda}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1750 0 0 {name=MSON0 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 1720 0 0 {name=l159 lab=set_n}
 C {lab_pin.sym} 920 1780 0 0 {name=l160 lab=so_s1}
-C {lab_pin.sym} 880 1750 0 0 {name=l161 lab=b0}
+C {lab_pin.sym} 880 1750 0 0 {name=l161 lab=b0_buffered}
 C {lab_pin.sym} 920 1750 0 0 {name=l162 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1750 0 0 {name=MSON1 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 1720 0 0 {name=l163 lab=so_s1}
@@ -382,3 +382,26 @@ C {lab_pin.sym} 320 3070 0 0 {name=l279 lab=pulse}
 C {lab_pin.sym} 320 3130 0 0 {name=l280 lab=vss}
 C {lab_pin.sym} 280 3100 0 0 {name=l281 lab=drive_n}
 C {lab_pin.sym} 320 3100 0 0 {name=l282 lab=vss}
+T {b0 buffer: the opening detector loads b0 the same at every edge, armed or not} 0 3290 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3450 0 0 {name=MB0P1 l=0.13u w=0.42u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3420 0 0 {name=l283 lab=vdda}
+C {lab_pin.sym} 20 3480 0 0 {name=l284 lab=b0_inverted}
+C {lab_pin.sym} -20 3450 0 0 {name=l285 lab=b0}
+C {lab_pin.sym} 20 3450 0 0 {name=l286 lab=vdda}
+T {small, so that b0 sees one light gate} 60 3410 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3550 0 0 {name=MB0N1 l=0.13u w=0.24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3520 0 0 {name=l287 lab=b0_inverted}
+C {lab_pin.sym} 20 3580 0 0 {name=l288 lab=vss}
+C {lab_pin.sym} -20 3550 0 0 {name=l289 lab=b0}
+C {lab_pin.sym} 20 3550 0 0 {name=l290 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 3450 0 0 {name=MB0P2 l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 3420 0 0 {name=l291 lab=vdda}
+C {lab_pin.sym} 320 3480 0 0 {name=l292 lab=b0_buffered}
+C {lab_pin.sym} 280 3450 0 0 {name=l293 lab=b0_inverted}
+C {lab_pin.sym} 320 3450 0 0 {name=l294 lab=vdda}
+T {drives the open detector's first stage and the set NAND} 360 3410 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3550 0 0 {name=MB0N2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 3520 0 0 {name=l295 lab=b0_buffered}
+C {lab_pin.sym} 320 3580 0 0 {name=l296 lab=vss}
+C {lab_pin.sym} 280 3550 0 0 {name=l297 lab=b0_inverted}
+C {lab_pin.sym} 320 3550 0 0 {name=l298 lab=vss}
