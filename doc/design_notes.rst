@@ -79,6 +79,9 @@ Pulser
    identical transmission gates pick one by ``pol``. The reset-dominant NOR/AOI
    latch is reset by the closing detector and, with no clock in the path, by
    ``force_low`` high or ``en`` low. Two inverters drive the 20 fF gm-cell switch.
+   The opening detector takes ``b0`` through two small inverters, so that
+   ``b0`` carries the same load at every edge whether the detector is armed or
+   not.
 
 Lap controller
    ``rtl/lapctl.sv`` runs in the transistor benches as RTL in Icarus through
@@ -96,7 +99,7 @@ layout``). The stages are placed 0, 32, 1, 31, ..., 16, 17 at a 4.70 µm pitch, 
 every stage drives a neighbour two pitches away, and the two links at the folds
 are padded to the same length. The A and B tap wires are of equal length, and
 ``vbn`` and ``vbp`` run along the row. The ring is 2057.5 µm² and the bias
-730.4 µm².
+1040.3 µm².
 
 .. figure:: img/core.png
 
@@ -114,26 +117,26 @@ runs the extracted ring and bias alone at the vctrl of a 10 ns period.
      - ss_cold
      - ff_hot
    * - spacing_dnl_lsb, largest step error of the 66 A-tap edges (LSB)
-     - 0.130
+     - 0.129
      - 0.197
      - 0.221
    * - vctrl for a 10 ns period (V)
-     - 0.196
-     - 0.300
-     - 0.175
+     - 0.303
+     - 0.367
+     - 0.305
 
 The extracted wiring is 3.40 to 3.61 fF per ring node, 1.26 fF of it to other
 ring nodes, and 33 and 35 fF on ``vbn`` and ``vbp``. Nearly all of the spacing
 error is the stage's rise and fall alternation (0.119 LSB at tt). The part that
 depends on position is at most 0.017 LSB, mostly at the folds.
 
-The extracted ring runs about 20% faster than the schematic with its 3 fF
-estimate: 10.0 ns against 12.0 ns at tt with ``vctrl`` at 0.196 V (the core bench
-beside the schematic, run by hand). The schematic's estimate is pessimistic, and
-with the extracted core the lock voltage would fall to about 0.2 V at tt and
-ff_hot, under the 0.25 V that the pump's range is planned for. The whole-circuit
-configuration therefore still simulates the schematic ring and bias, and the
-extracted core waits for the bias to be centred on it (``signoff/pending``).
+The figures are from run B2 (see the README). The extracted ring runs about 20%
+faster than the schematic with its 3 fF estimate: 10.0 ns against 12.0 ns at tt
+with ``vctrl`` at 0.196 V and the earlier bias (the core bench beside the
+schematic, run by hand). The replica bias is therefore centred on the drawn ring
+(Replica bias), and ``signoff/dator.toml`` gives ring and bias their layouts, so
+every whole-circuit bench, ``make kvco`` and ``make crossings`` simulate the
+extracted ring and bias.
 
 Benches that start locked
 -------------------------
@@ -231,9 +234,9 @@ The count is of MOS instances in the netlists that ``make`` writes.
    * - ring
      - 299
    * - bias
-     - 12
+     - 17
    * - pfd
-     - 56
+     - 64
    * - cp
      - 52
    * - lpf
@@ -241,9 +244,9 @@ The count is of MOS instances in the netlists that ``make`` writes.
    * - mux
      - 112
    * - pulser
-     - 68
+     - 72
    * - Total
-     - 599
+     - 616
 
 The benches add nine kit buffers (36 transistors) on ``en``, ``oe`` and ``code``.
 
@@ -728,6 +731,41 @@ A planted power fault that stopped the loop
    read 767.5 µW against the 400 µW limit (``signoff sim`` of the power bench at
    tt on a patched copy of commit "Find the lock bench's reference and ring
    edges once").
+
+Pump switch halves driven out of step
+   The PFD drove each pump switch's NMOS half from one flip-flop node and its
+   PMOS half from the other, about 95 ps apart at tt (140 ps at ss_cold). Every
+   comparison then left about 2.3 fC more UP charge on ``vctrl`` than its pulse
+   widths gave, and the loop locked with the ring 330 ps ahead of the reference.
+   Both halves now come from one flip-flop output, and the switches are a quarter
+   of their size. The extra charge fell to about 0.6 fC and the locked phase at
+   tt to -142 ps (run P2).
+
+Select change during the comparison
+   The lap controller changes the mux select on the clk0 edge, while the PFD
+   compares. The switching shifted the pump's turn-off edges by 10 to 20 ps, which
+   the large gate-charge spikes of the old switch drives turned into about
+   -0.36 fC on ``vctrl`` in every frame whose select changed. The ring period then
+   moved by up to 15 ps from one cycle to the next in a pattern that repeats
+   every frame, at tap 0 and tap 16 alike, and in mismatch samples and on the
+   drawn core past the lock check. With the aligned drives the kick is about
+   -0.10 fC (run P2).
+
+Load of b0 that follows the pulser's state
+   The armed opening detector loaded ``b0``, so its rising edge at the frame's
+   first comparison was 22 ps slower than at the others, and the difference
+   reached ``vctrl``. Two small inverters now feed the opening detector. In a
+   660 ns run at tt this cut the spread of the frame pattern from 10.4 to 5.7 ps
+   (run P2).
+
+Pump gain on the drawn ring
+   The bias centred on the drawn ring gave a Kvco of 326 MHz/V at tt against 212
+   for the schematic ring, and the 1/12.5 copy in ``itrack`` still gave 2.04 µA, so
+   Icp·Kvco was 39% over the schematic loop. A long ``itrack`` copy (0.28/0.9 µm)
+   cuts it to 0.78 µA, 2120 µA·MHz/V at tt, and its share rises at ss_cold and
+   falls at ff_hot, opposite to Kvco (run B2). With the pump switches of that
+   time, the lower pump current took longer to answer each frame's kick, and a
+   coarse run of the DNL bench at ff_hot did not lock in three runs.
 
 A planted fault that LVS cannot see
    The A and B buffers of a stage are identical and share their input, so

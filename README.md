@@ -29,58 +29,58 @@ wanted edge.
 
 ## Results
 
-The whole-circuit figures come from the schematic, with an estimated 3 fF of wire
-on every ring node. The ring and its replica bias are also drawn: their extracted
-netlist passes DRC and LVS and runs on its own in the core bench, but the
-whole-circuit benches do not use it yet (see `signoff/pending`). No figure comes
-from a model, which is not built yet. Each figure names its run:
+The whole-circuit figures come from the drawn ring and replica bias, extracted
+from their layout, with the pump, PFD, filter, mux and pulser from their
+schematics. No figure comes from a model, which is not built yet. Each figure
+names its run:
 
-- G: the whole `signoff run signoff/dator.toml` of commit "Leave every start in
-  the run folder, so a whole run can fill the stored table" (schematic).
-- K: the whole `signoff run signoff/core.toml` on the files of commit "Drawn core"
-  (extracted layout of ring and bias). It ended SIGNOFF PASS.
-- S: `make kvco` and `make crossings` runs of the ring and bias sweep and the loop
-  bench on the ring and bias of commit "Ring and bias for 3 fF of node wire"
-  (schematic).
+- W: the whole `signoff run signoff/dator.toml` of commit "Table reference shift
+  for the balanced pump" (extracted ring and bias), stopped after the rows below,
+  before its mismatch samples, its power run and its faults had ended.
+- CI: the `.ci/run` of the landing commit on a clean clone, which ran every row
+  again with the stored starts, and the only run of the mismatch samples, the
+  power row and the planted faults on this circuit.
+- B2: the whole `signoff run signoff/core.toml`, the ring and bias sweep at tt and
+  ss_cold and `make crossings`' loop bench runs of commit "Lengthen the itrack
+  copy so that the pump gain on the drawn ring matches the schematic loop"
+  (extracted ring and bias, with the pump switches before their drives were
+  aligned). It ended SIGNOFF PASS.
 
 `signoff/pending` lists every row that is not met, with its reason.
 
-| Row (run G, schematic) | Limit | tt | ss_cold | ff_hot |
+| Row (run W, extracted core) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| LSB (ps) | 146.955 to 156.045 | 151.58 | 151.60 | 151.55 |
-| Offset (ps), reported | | 293.9 | 551.0 | 177.6 |
+| LSB (ps) | 146.955 to 156.045 | 151.54 | 151.57 | 151.51 |
 | Bad pulses of the sweep | 0 | 0 | 0 | 0 |
-| INL of the 21-code transistor sweep (LSB) | 1 at tt | 0.197 | 0.112 | 0.186 |
-| DNL, codes 16 to 50 (LSB) | 0.5 | 0.332 | 0.255 | 0.270 |
-| DNL in four mismatch samples at tt (LSB) | 0.5 | sample 4: 0.866; samples 1, 2, 3 not locked in their windows | | |
-| Lock from a discharged filter (us) | 2.0 | 0.94 | 1.39 | 1.05 |
+| INL of the 21-code transistor sweep (LSB) | 1 at tt | 0.308 | 0.141 | 0.346 |
+| DNL, codes 16 to 50 (LSB) | 0.5 | in run CI | | |
+| Lock from a discharged filter (us) | 2.0 | 1.16 | 1.41 | 1.08 |
 | Pump reference start-up (ns) | 100 | 6.4 | 8.9 | 5.0 |
-| Locked phase, ring against ref (ps), reported | | -320 | -336 | -269 |
-| First pulse after oe toggles (LSB) | 0.5 | 0.039 | 0.107 | 0.090 |
-| Loop phase margin (deg) | 45 | 55.1 | 59.5 | 53.0 |
-| Dump follower phase margin (deg) | 45 | 87.2 | 87.2 | 90.9 |
-| Analog power at 1.2 V, 27 C (uW) | 400 | 343.1 | | |
-| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | |
+| Locked phase, ring against ref (ps), reported | | -143 | -161 | -149 |
+| First pulse after oe toggles (LSB) | 0.5 | 0.155 | 0.192 | 0.054 |
+| Loop phase margin (deg) | 45 | 57.7 | 59.3 | 52.6 |
+| Dump follower phase margin (deg) | 45 | 86.4 | 86.5 | 86.4 |
 | Model INL, model against transistors, logic slack and routing | | not built yet | | |
+
+The DNL in the four mismatch samples, the analog power and the planted faults
+are in the run CI, and the design notes give them.
 
 "Not locked in its window" means that the bench found the loop outside the lock
 check in its measured window (a ring period more than 20 ps off 10 ns, or the
-phase more than 75 ps from its final value), so it printed no figure, and the row
-is listed as open.
+phase more than 75 ps from its final value), so it printed no figure.
 
-| Drawn core alone (run K, extracted) | tt | ss_cold | ff_hot |
+| Drawn core alone (run B2, extracted) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Largest A-tap step error (LSB), limit 0.5 | 0.130 | 0.197 | 0.221 |
-| vctrl for a 10 ns period (V) | 0.196 | 0.300 | 0.175 |
+| Largest A-tap step error (LSB), limit 0.5 | 0.129 | 0.197 | 0.221 |
+| vctrl for a 10 ns period (V) | 0.303 | 0.367 | 0.305 |
 
-| Ring, bias and loop (runs S and G, schematic) | tt | ss_cold | ff_hot |
+| Ring, bias and loop (runs W and B2, extracted core) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| vctrl at lock (V), planned 0.25 to 0.5 | 0.283 | 0.405 | 0.280 |
-| Kvco at lock (MHz/V), planned 150 to 250 | 198 | 120 | 188 |
-| Pump current at lock (uA) | 9.72 | 10.19 | 10.26 |
-| Icp times Kvco against tt, planned within 30% | 0 | -36% | -3% |
-| Loop phase margin (deg), limit 45 | 55.1 | 59.5 | 53.0 |
-| Dump follower phase margin (deg), limit 45 | 87.2 | 87.2 | 90.9 |
+| vctrl at lock (V), planned 0.25 to 0.5 | 0.300 | 0.365 | 0.313 |
+| Kvco at lock (MHz/V) | 326 | 247 | 371 |
+| Pump current at lock (uA) | 6.69 | 7.50 | 6.00 |
+| Icp times Kvco against tt, planned within 30% | 0 | -15% | +2% |
+| Ring and bias power (uW) | 237.0 | | |
 
 The crossed corners and their failures are in the design notes.
 
