@@ -4,398 +4,534 @@ K {}
 V {}
 S {}
 E {}
-T {Tri-state PFD} 0 -60 0 0 0.5 0.5 {}
-C {iopin.sym} -300 0 0 0 {name=p1 lab=vdda}
-C {iopin.sym} -300 20 0 0 {name=p2 lab=vss}
-C {ipin.sym} -300 40 0 0 {name=p3 lab=ref}
-C {ipin.sym} -300 60 0 0 {name=p4 lab=fb}
-C {ipin.sym} -300 80 0 0 {name=p5 lab=en}
-C {ipin.sym} -300 100 0 0 {name=p6 lab=hold}
-C {opin.sym} -300 120 0 0 {name=p7 lab=up}
-C {opin.sym} -300 140 0 0 {name=p8 lab=upb}
-C {opin.sym} -300 160 0 0 {name=p9 lab=dn}
-C {opin.sym} -300 180 0 0 {name=p10 lab=dnb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MU1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 170 0 0 {name=l1 lab=up_master}
-C {lab_pin.sym} -20 200 0 0 {name=l2 lab=ref}
-C {lab_pin.sym} 20 230 0 0 {name=l3 lab=up_ma}
-C {lab_pin.sym} 20 200 0 0 {name=l4 lab=vss}
-T {master pull-down, stacked} 40 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 200 0 0 {name=MU2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 170 0 0 {name=l5 lab=up_ma}
-C {lab_pin.sym} 240 200 0 0 {name=l6 lab=up_master_b}
-C {lab_pin.sym} 280 230 0 0 {name=l7 lab=vss}
-C {lab_pin.sym} 280 200 0 0 {name=l8 lab=vss}
-T {master hold, stacked} 300 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=MU3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 170 0 0 {name=l9 lab=up_master}
-C {lab_pin.sym} 500 200 0 0 {name=l10 lab=rst}
-C {lab_pin.sym} 540 230 0 0 {name=l11 lab=vss}
-C {lab_pin.sym} 540 200 0 0 {name=l12 lab=vss}
-T {master reset, fast so qb follows the reset} 560 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 200 0 0 {name=MU4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 230 0 0 {name=l13 lab=up_mp}
-C {lab_pin.sym} 760 200 0 0 {name=l14 lab=rst}
-C {lab_pin.sym} 800 170 0 0 {name=l15 lab=vdda}
-C {lab_pin.sym} 800 200 0 0 {name=l16 lab=vdda}
-T {reset blocks master pull-up} 820 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 200 0 0 {name=MU5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 230 0 0 {name=l17 lab=up_master}
-C {lab_pin.sym} 1020 200 0 0 {name=l18 lab=ref}
-C {lab_pin.sym} 1060 170 0 0 {name=l19 lab=up_mp}
-C {lab_pin.sym} 1060 200 0 0 {name=l20 lab=vdda}
-T {master loads 1 while clock low} 1080 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 200 0 0 {name=MU6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 230 0 0 {name=l21 lab=up_master}
-C {lab_pin.sym} 1280 200 0 0 {name=l22 lab=up_master_b}
-C {lab_pin.sym} 1320 170 0 0 {name=l23 lab=up_mp}
-C {lab_pin.sym} 1320 200 0 0 {name=l24 lab=vdda}
-T {master hold} 1340 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 420 0 0 {name=MU7 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 390 0 0 {name=l25 lab=up_master_b}
-C {lab_pin.sym} -20 420 0 0 {name=l26 lab=up_master}
-C {lab_pin.sym} 20 450 0 0 {name=l27 lab=vss}
-C {lab_pin.sym} 20 420 0 0 {name=l28 lab=vss}
-T {master feedback inverter} 40 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 420 0 0 {name=MU8 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 450 0 0 {name=l29 lab=up_master_b}
-C {lab_pin.sym} 240 420 0 0 {name=l30 lab=up_master}
-C {lab_pin.sym} 280 390 0 0 {name=l31 lab=vdda}
-C {lab_pin.sym} 280 420 0 0 {name=l32 lab=vdda}
-T {master feedback inverter} 300 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 640 0 0 {name=MU9 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 610 0 0 {name=l33 lab=qbu}
-C {lab_pin.sym} -20 640 0 0 {name=l34 lab=ref}
-C {lab_pin.sym} 20 670 0 0 {name=l35 lab=up_sa}
-C {lab_pin.sym} 20 640 0 0 {name=l36 lab=vss}
-T {set path, stacked} 40 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 640 0 0 {name=MU10 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 610 0 0 {name=l37 lab=up_sa}
-C {lab_pin.sym} 240 640 0 0 {name=l38 lab=up_master}
-C {lab_pin.sym} 280 670 0 0 {name=l39 lab=vss}
-C {lab_pin.sym} 280 640 0 0 {name=l40 lab=vss}
-T {set path, stacked} 300 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 640 0 0 {name=MU11 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 610 0 0 {name=l41 lab=qbu}
-C {lab_pin.sym} 500 640 0 0 {name=l42 lab=qu}
-C {lab_pin.sym} 540 670 0 0 {name=l43 lab=vss}
-C {lab_pin.sym} 540 640 0 0 {name=l44 lab=vss}
-T {slave hold} 560 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 640 0 0 {name=MU12 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 670 0 0 {name=l45 lab=up_sp}
-C {lab_pin.sym} 760 640 0 0 {name=l46 lab=qu}
-C {lab_pin.sym} 800 610 0 0 {name=l47 lab=vdda}
-C {lab_pin.sym} 800 640 0 0 {name=l48 lab=vdda}
-T {slave hold, wide for a fast qb rise} 820 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 640 0 0 {name=MU13 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 670 0 0 {name=l49 lab=qbu}
-C {lab_pin.sym} 1020 640 0 0 {name=l50 lab=ref}
-C {lab_pin.sym} 1060 610 0 0 {name=l51 lab=up_sp}
-C {lab_pin.sym} 1060 640 0 0 {name=l52 lab=vdda}
-T {slave pull-up} 1080 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 640 0 0 {name=MU14 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 670 0 0 {name=l53 lab=qbu}
-C {lab_pin.sym} 1280 640 0 0 {name=l54 lab=up_master}
-C {lab_pin.sym} 1320 610 0 0 {name=l55 lab=up_sp}
-C {lab_pin.sym} 1320 640 0 0 {name=l56 lab=vdda}
-T {slave pull-up} 1340 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 860 0 0 {name=MU15 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 830 0 0 {name=l57 lab=qu}
-C {lab_pin.sym} -20 860 0 0 {name=l58 lab=rst}
-C {lab_pin.sym} 20 890 0 0 {name=l59 lab=vss}
-C {lab_pin.sym} 20 860 0 0 {name=l60 lab=vss}
-T {reset wins over set} 40 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 860 0 0 {name=MU16 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 830 0 0 {name=l61 lab=qu}
-C {lab_pin.sym} 240 860 0 0 {name=l62 lab=qbu}
-C {lab_pin.sym} 280 890 0 0 {name=l63 lab=vss}
-C {lab_pin.sym} 280 860 0 0 {name=l64 lab=vss}
-T {slave output} 300 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 860 0 0 {name=MU17 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 890 0 0 {name=l65 lab=up_qn}
-C {lab_pin.sym} 500 860 0 0 {name=l66 lab=rst}
-C {lab_pin.sym} 540 830 0 0 {name=l67 lab=vdda}
-C {lab_pin.sym} 540 860 0 0 {name=l68 lab=vdda}
-T {stacked NOR pull-up} 560 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 860 0 0 {name=MU18 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 890 0 0 {name=l69 lab=qu}
-C {lab_pin.sym} 760 860 0 0 {name=l70 lab=qbu}
-C {lab_pin.sym} 800 830 0 0 {name=l71 lab=up_qn}
-C {lab_pin.sym} 800 860 0 0 {name=l72 lab=vdda}
-T {stacked NOR pull-up} 820 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1080 0 0 {name=MD1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1050 0 0 {name=l73 lab=dn_master}
-C {lab_pin.sym} -20 1080 0 0 {name=l74 lab=fb}
-C {lab_pin.sym} 20 1110 0 0 {name=l75 lab=dn_ma}
-C {lab_pin.sym} 20 1080 0 0 {name=l76 lab=vss}
-T {master pull-down, stacked} 40 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1080 0 0 {name=MD2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 1050 0 0 {name=l77 lab=dn_ma}
-C {lab_pin.sym} 240 1080 0 0 {name=l78 lab=dn_master_b}
-C {lab_pin.sym} 280 1110 0 0 {name=l79 lab=vss}
-C {lab_pin.sym} 280 1080 0 0 {name=l80 lab=vss}
-T {master hold, stacked} 300 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1080 0 0 {name=MD3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 1050 0 0 {name=l81 lab=dn_master}
-C {lab_pin.sym} 500 1080 0 0 {name=l82 lab=rst}
-C {lab_pin.sym} 540 1110 0 0 {name=l83 lab=vss}
-C {lab_pin.sym} 540 1080 0 0 {name=l84 lab=vss}
-T {master reset, fast so qb follows the reset} 560 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 1080 0 0 {name=MD4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 1110 0 0 {name=l85 lab=dn_mp}
-C {lab_pin.sym} 760 1080 0 0 {name=l86 lab=rst}
-C {lab_pin.sym} 800 1050 0 0 {name=l87 lab=vdda}
-C {lab_pin.sym} 800 1080 0 0 {name=l88 lab=vdda}
-T {reset blocks master pull-up} 820 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1080 0 0 {name=MD5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 1110 0 0 {name=l89 lab=dn_master}
-C {lab_pin.sym} 1020 1080 0 0 {name=l90 lab=fb}
-C {lab_pin.sym} 1060 1050 0 0 {name=l91 lab=dn_mp}
-C {lab_pin.sym} 1060 1080 0 0 {name=l92 lab=vdda}
-T {master loads 1 while clock low} 1080 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1080 0 0 {name=MD6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 1110 0 0 {name=l93 lab=dn_master}
-C {lab_pin.sym} 1280 1080 0 0 {name=l94 lab=dn_master_b}
-C {lab_pin.sym} 1320 1050 0 0 {name=l95 lab=dn_mp}
-C {lab_pin.sym} 1320 1080 0 0 {name=l96 lab=vdda}
-T {master hold} 1340 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=MD7 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1270 0 0 {name=l97 lab=dn_master_b}
-C {lab_pin.sym} -20 1300 0 0 {name=l98 lab=dn_master}
-C {lab_pin.sym} 20 1330 0 0 {name=l99 lab=vss}
-C {lab_pin.sym} 20 1300 0 0 {name=l100 lab=vss}
-T {master feedback inverter} 40 1220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 1300 0 0 {name=MD8 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 1330 0 0 {name=l101 lab=dn_master_b}
-C {lab_pin.sym} 240 1300 0 0 {name=l102 lab=dn_master}
-C {lab_pin.sym} 280 1270 0 0 {name=l103 lab=vdda}
-C {lab_pin.sym} 280 1300 0 0 {name=l104 lab=vdda}
-T {master feedback inverter} 300 1220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1520 0 0 {name=MD9 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1490 0 0 {name=l105 lab=qbd}
-C {lab_pin.sym} -20 1520 0 0 {name=l106 lab=fb}
-C {lab_pin.sym} 20 1550 0 0 {name=l107 lab=dn_sa}
-C {lab_pin.sym} 20 1520 0 0 {name=l108 lab=vss}
-T {set path, stacked} 40 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1520 0 0 {name=MD10 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 1490 0 0 {name=l109 lab=dn_sa}
-C {lab_pin.sym} 240 1520 0 0 {name=l110 lab=dn_master}
-C {lab_pin.sym} 280 1550 0 0 {name=l111 lab=vss}
-C {lab_pin.sym} 280 1520 0 0 {name=l112 lab=vss}
-T {set path, stacked} 300 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1520 0 0 {name=MD11 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 1490 0 0 {name=l113 lab=qbd}
-C {lab_pin.sym} 500 1520 0 0 {name=l114 lab=qd}
-C {lab_pin.sym} 540 1550 0 0 {name=l115 lab=vss}
-C {lab_pin.sym} 540 1520 0 0 {name=l116 lab=vss}
-T {slave hold} 560 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 1520 0 0 {name=MD12 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 1550 0 0 {name=l117 lab=dn_sp}
-C {lab_pin.sym} 760 1520 0 0 {name=l118 lab=qd}
-C {lab_pin.sym} 800 1490 0 0 {name=l119 lab=vdda}
-C {lab_pin.sym} 800 1520 0 0 {name=l120 lab=vdda}
-T {slave hold, wide for a fast qb rise} 820 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1520 0 0 {name=MD13 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 1550 0 0 {name=l121 lab=qbd}
-C {lab_pin.sym} 1020 1520 0 0 {name=l122 lab=fb}
-C {lab_pin.sym} 1060 1490 0 0 {name=l123 lab=dn_sp}
-C {lab_pin.sym} 1060 1520 0 0 {name=l124 lab=vdda}
-T {slave pull-up} 1080 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1520 0 0 {name=MD14 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 1550 0 0 {name=l125 lab=qbd}
-C {lab_pin.sym} 1280 1520 0 0 {name=l126 lab=dn_master}
-C {lab_pin.sym} 1320 1490 0 0 {name=l127 lab=dn_sp}
-C {lab_pin.sym} 1320 1520 0 0 {name=l128 lab=vdda}
-T {slave pull-up} 1340 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1740 0 0 {name=MD15 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1710 0 0 {name=l129 lab=qd}
-C {lab_pin.sym} -20 1740 0 0 {name=l130 lab=rst}
-C {lab_pin.sym} 20 1770 0 0 {name=l131 lab=vss}
-C {lab_pin.sym} 20 1740 0 0 {name=l132 lab=vss}
-T {reset wins over set} 40 1660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1740 0 0 {name=MD16 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 1710 0 0 {name=l133 lab=qd}
-C {lab_pin.sym} 240 1740 0 0 {name=l134 lab=qbd}
-C {lab_pin.sym} 280 1770 0 0 {name=l135 lab=vss}
-C {lab_pin.sym} 280 1740 0 0 {name=l136 lab=vss}
-T {slave output} 300 1660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1740 0 0 {name=MD17 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 1770 0 0 {name=l137 lab=dn_qn}
-C {lab_pin.sym} 500 1740 0 0 {name=l138 lab=rst}
-C {lab_pin.sym} 540 1710 0 0 {name=l139 lab=vdda}
-C {lab_pin.sym} 540 1740 0 0 {name=l140 lab=vdda}
-T {stacked NOR pull-up} 560 1660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 1740 0 0 {name=MD18 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 1770 0 0 {name=l141 lab=qd}
-C {lab_pin.sym} 760 1740 0 0 {name=l142 lab=qbd}
-C {lab_pin.sym} 800 1710 0 0 {name=l143 lab=dn_qn}
-C {lab_pin.sym} 800 1740 0 0 {name=l144 lab=vdda}
-T {stacked NOR pull-up} 820 1660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1960 0 0 {name=MU19 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1930 0 0 {name=l225 lab=up_inverted}
-C {lab_pin.sym} -20 1960 0 0 {name=l226 lab=qu}
-C {lab_pin.sym} 20 1990 0 0 {name=l227 lab=vss}
-C {lab_pin.sym} 20 1960 0 0 {name=l228 lab=vss}
-T {up delay, small like the pass gate} 40 1880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 1960 0 0 {name=MU20 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 1990 0 0 {name=l229 lab=up_inverted}
-C {lab_pin.sym} 240 1960 0 0 {name=l230 lab=qu}
-C {lab_pin.sym} 280 1930 0 0 {name=l231 lab=vdda}
-C {lab_pin.sym} 280 1960 0 0 {name=l232 lab=vdda}
-T {up delay, small like the pass gate} 300 1880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1960 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 1930 0 0 {name=l233 lab=up}
-C {lab_pin.sym} 500 1960 0 0 {name=l234 lab=up_inverted}
-C {lab_pin.sym} 540 1990 0 0 {name=l235 lab=vss}
-C {lab_pin.sym} 540 1960 0 0 {name=l236 lab=vss}
-T {drives up switch and dump} 560 1880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 1960 0 0 {name=M4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 1990 0 0 {name=l237 lab=up}
-C {lab_pin.sym} 760 1960 0 0 {name=l238 lab=up_inverted}
-C {lab_pin.sym} 800 1930 0 0 {name=l239 lab=vdda}
-C {lab_pin.sym} 800 1960 0 0 {name=l240 lab=vdda}
-T {drives up switch and dump} 820 1880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1960 0 0 {name=MU21 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 1930 0 0 {name=l241 lab=up_passed}
-C {lab_pin.sym} 1020 1960 0 0 {name=l242 lab=vdda}
-C {lab_pin.sym} 1060 1990 0 0 {name=l243 lab=qu}
-C {lab_pin.sym} 1060 1960 0 0 {name=l244 lab=vss}
-T {always-on pass gate, one small inverter delay} 1080 1880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1960 0 0 {name=MU22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 1990 0 0 {name=l245 lab=up_passed}
-C {lab_pin.sym} 1280 1960 0 0 {name=l246 lab=vss}
-C {lab_pin.sym} 1320 1930 0 0 {name=l247 lab=qu}
-C {lab_pin.sym} 1320 1960 0 0 {name=l248 lab=vdda}
-T {always-on pass gate, one small inverter delay} 1340 1880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1960 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 1930 0 0 {name=l249 lab=upb}
-C {lab_pin.sym} 1540 1960 0 0 {name=l250 lab=up_passed}
-C {lab_pin.sym} 1580 1990 0 0 {name=l251 lab=vss}
-C {lab_pin.sym} 1580 1960 0 0 {name=l252 lab=vss}
-T {drives up switch and dump} 1600 1880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1820 1960 0 0 {name=M2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1840 1990 0 0 {name=l253 lab=upb}
-C {lab_pin.sym} 1800 1960 0 0 {name=l254 lab=up_passed}
-C {lab_pin.sym} 1840 1930 0 0 {name=l255 lab=vdda}
-C {lab_pin.sym} 1840 1960 0 0 {name=l256 lab=vdda}
-T {drives up switch and dump} 1860 1880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2180 0 0 {name=MD19 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2150 0 0 {name=l257 lab=dn_inverted}
-C {lab_pin.sym} -20 2180 0 0 {name=l258 lab=qd}
-C {lab_pin.sym} 20 2210 0 0 {name=l259 lab=vss}
-C {lab_pin.sym} 20 2180 0 0 {name=l260 lab=vss}
-T {down delay, small like the pass gate} 40 2100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 2180 0 0 {name=MD20 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 2210 0 0 {name=l261 lab=dn_inverted}
-C {lab_pin.sym} 240 2180 0 0 {name=l262 lab=qd}
-C {lab_pin.sym} 280 2150 0 0 {name=l263 lab=vdda}
-C {lab_pin.sym} 280 2180 0 0 {name=l264 lab=vdda}
-T {down delay, small like the pass gate} 300 2100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 2180 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 2150 0 0 {name=l265 lab=dn}
-C {lab_pin.sym} 500 2180 0 0 {name=l266 lab=dn_inverted}
-C {lab_pin.sym} 540 2210 0 0 {name=l267 lab=vss}
-C {lab_pin.sym} 540 2180 0 0 {name=l268 lab=vss}
-T {drives down switch and dump} 560 2100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 2180 0 0 {name=M8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 2210 0 0 {name=l269 lab=dn}
-C {lab_pin.sym} 760 2180 0 0 {name=l270 lab=dn_inverted}
-C {lab_pin.sym} 800 2150 0 0 {name=l271 lab=vdda}
-C {lab_pin.sym} 800 2180 0 0 {name=l272 lab=vdda}
-T {drives down switch and dump} 820 2100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2180 0 0 {name=MD21 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 2150 0 0 {name=l273 lab=dn_passed}
-C {lab_pin.sym} 1020 2180 0 0 {name=l274 lab=vdda}
-C {lab_pin.sym} 1060 2210 0 0 {name=l275 lab=qd}
-C {lab_pin.sym} 1060 2180 0 0 {name=l276 lab=vss}
-T {always-on pass gate, one small inverter delay} 1080 2100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 2180 0 0 {name=MD22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 2210 0 0 {name=l277 lab=dn_passed}
-C {lab_pin.sym} 1280 2180 0 0 {name=l278 lab=vss}
-C {lab_pin.sym} 1320 2150 0 0 {name=l279 lab=qd}
-C {lab_pin.sym} 1320 2180 0 0 {name=l280 lab=vdda}
-T {always-on pass gate, one small inverter delay} 1340 2100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 2180 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 2150 0 0 {name=l281 lab=dnb}
-C {lab_pin.sym} 1540 2180 0 0 {name=l282 lab=dn_passed}
-C {lab_pin.sym} 1580 2210 0 0 {name=l283 lab=vss}
-C {lab_pin.sym} 1580 2180 0 0 {name=l284 lab=vss}
-T {drives down switch and dump} 1600 2100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1820 2180 0 0 {name=M6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1840 2210 0 0 {name=l285 lab=dnb}
-C {lab_pin.sym} 1800 2180 0 0 {name=l286 lab=dn_passed}
-C {lab_pin.sym} 1840 2150 0 0 {name=l287 lab=vdda}
-C {lab_pin.sym} 1840 2180 0 0 {name=l288 lab=vdda}
-T {drives down switch and dump} 1860 2100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=M9 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2370 0 0 {name=l177 lab=both}
-C {lab_pin.sym} -20 2400 0 0 {name=l178 lab=qu}
-C {lab_pin.sym} 20 2430 0 0 {name=l179 lab=na}
-C {lab_pin.sym} 20 2400 0 0 {name=l180 lab=vss}
-T {both-high NAND} 40 2320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 2400 0 0 {name=M10 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 2370 0 0 {name=l181 lab=na}
-C {lab_pin.sym} 240 2400 0 0 {name=l182 lab=qd}
-C {lab_pin.sym} 280 2430 0 0 {name=l183 lab=vss}
-C {lab_pin.sym} 280 2400 0 0 {name=l184 lab=vss}
-T {both-high NAND} 300 2320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 2400 0 0 {name=M11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 2430 0 0 {name=l185 lab=both}
-C {lab_pin.sym} 500 2400 0 0 {name=l186 lab=qu}
-C {lab_pin.sym} 540 2370 0 0 {name=l187 lab=vdda}
-C {lab_pin.sym} 540 2400 0 0 {name=l188 lab=vdda}
-T {both-high NAND} 560 2320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 2400 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 2430 0 0 {name=l189 lab=both}
-C {lab_pin.sym} 760 2400 0 0 {name=l190 lab=qd}
-C {lab_pin.sym} 800 2370 0 0 {name=l191 lab=vdda}
-C {lab_pin.sym} 800 2400 0 0 {name=l192 lab=vdda}
-T {both-high NAND} 820 2320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2620 0 0 {name=M13 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2590 0 0 {name=l193 lab=holdb}
-C {lab_pin.sym} -20 2620 0 0 {name=l194 lab=hold}
-C {lab_pin.sym} 20 2650 0 0 {name=l195 lab=vss}
-C {lab_pin.sym} 20 2620 0 0 {name=l196 lab=vss}
-T {hold inverter} 40 2540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 2620 0 0 {name=M14 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 2650 0 0 {name=l197 lab=holdb}
-C {lab_pin.sym} 240 2620 0 0 {name=l198 lab=hold}
-C {lab_pin.sym} 280 2590 0 0 {name=l199 lab=vdda}
-C {lab_pin.sym} 280 2620 0 0 {name=l200 lab=vdda}
-T {hold inverter} 300 2540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2840 0 0 {name=M15 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2810 0 0 {name=l201 lab=rst}
-C {lab_pin.sym} -20 2840 0 0 {name=l202 lab=both}
-C {lab_pin.sym} 20 2870 0 0 {name=l203 lab=r1}
-C {lab_pin.sym} 20 2840 0 0 {name=l204 lab=vss}
-T {reset NAND3, drives 8 gates} 40 2760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 2840 0 0 {name=M16 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 2810 0 0 {name=l205 lab=r1}
-C {lab_pin.sym} 240 2840 0 0 {name=l206 lab=en}
-C {lab_pin.sym} 280 2870 0 0 {name=l207 lab=r2}
-C {lab_pin.sym} 280 2840 0 0 {name=l208 lab=vss}
-T {reset NAND3, drives 8 gates} 300 2760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 2840 0 0 {name=M17 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 2810 0 0 {name=l209 lab=r2}
-C {lab_pin.sym} 500 2840 0 0 {name=l210 lab=holdb}
-C {lab_pin.sym} 540 2870 0 0 {name=l211 lab=vss}
-C {lab_pin.sym} 540 2840 0 0 {name=l212 lab=vss}
-T {reset NAND3, drives 8 gates} 560 2760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 2840 0 0 {name=M18 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 2870 0 0 {name=l213 lab=rst}
-C {lab_pin.sym} 760 2840 0 0 {name=l214 lab=both}
-C {lab_pin.sym} 800 2810 0 0 {name=l215 lab=vdda}
-C {lab_pin.sym} 800 2840 0 0 {name=l216 lab=vdda}
-T {reset NAND3} 820 2760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 2840 0 0 {name=M19 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 2870 0 0 {name=l217 lab=rst}
-C {lab_pin.sym} 1020 2840 0 0 {name=l218 lab=en}
-C {lab_pin.sym} 1060 2810 0 0 {name=l219 lab=vdda}
-C {lab_pin.sym} 1060 2840 0 0 {name=l220 lab=vdda}
-T {reset NAND3} 1080 2760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 2840 0 0 {name=M20 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 2870 0 0 {name=l221 lab=rst}
-C {lab_pin.sym} 1280 2840 0 0 {name=l222 lab=holdb}
-C {lab_pin.sym} 1320 2810 0 0 {name=l223 lab=vdda}
-C {lab_pin.sym} 1320 2840 0 0 {name=l224 lab=vdda}
-T {reset NAND3} 1340 2760 0 0 0.2 0.2 {}
+T {Tri-state PFD} 60 -320 0 0 0.6 0.6 {}
+C {iopin.sym} 60 -200 0 0 {name=p1 lab=vdda}
+C {iopin.sym} 60 -160 0 0 {name=p2 lab=vss}
+C {ipin.sym} 60 190 0 0 {name=p3 lab=ref}
+C {ipin.sym} 60 1590 0 0 {name=p4 lab=fb}
+C {ipin.sym} 880 620 0 0 {name=p5 lab=en}
+C {ipin.sym} 900 1170 0 0 {name=p6 lab=hold}
+C {opin.sym} 1860 190 0 1 {name=p7 lab=up}
+C {opin.sym} 1860 470 0 1 {name=p8 lab=upb}
+C {opin.sym} 1860 1590 0 1 {name=p9 lab=dn}
+C {opin.sym} 1860 1870 0 1 {name=p10 lab=dnb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 260 0 0 {name=MU1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {master pull-down, stacked} 230 208 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 380 0 0 {name=MU2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {master hold, stacked} 230 328 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 260 0 0 {name=MU3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {master reset, fast so qb follows the reset} 370 208 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MU4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {reset blocks master pull-up} 230 -66 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 120 0 0 {name=MU5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {master loads 1 while clock low} 230 54 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 120 0 0 {name=MU6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {master hold} 370 54 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 260 0 0 {name=MU7 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {master feedback inverter} 510 208 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 120 0 0 {name=MU8 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {master feedback inverter} 510 54 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 260 0 0 {name=MU9 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {set path, stacked} 750 208 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 380 0 0 {name=MU10 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {set path, stacked} 750 328 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 260 0 0 {name=MU11 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {slave hold} 890 208 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 0 0 0 {name=MU12 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {slave hold, wide for a fast qb rise} 750 -66 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 120 0 0 {name=MU13 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {slave pull-up} 750 54 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 860 120 0 0 {name=MU14 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {slave pull-up} 890 54 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 260 0 0 {name=MU15 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reset wins over set} 1190 208 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 260 0 0 {name=MU16 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {slave output} 1050 208 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1020 0 0 0 {name=MU17 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {stacked NOR pull-up} 1050 -66 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1020 120 0 0 {name=MU18 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {stacked NOR pull-up} 1050 54 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1660 0 0 {name=MD1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {master pull-down, stacked} 230 1608 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1780 0 0 {name=MD2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {master hold, stacked} 230 1728 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 1660 0 0 {name=MD3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {master reset, fast so qb follows the reset} 370 1608 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1400 0 0 {name=MD4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {reset blocks master pull-up} 230 1334 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1520 0 0 {name=MD5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {master loads 1 while clock low} 230 1454 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 1520 0 0 {name=MD6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {master hold} 370 1454 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 1660 0 0 {name=MD7 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {master feedback inverter} 510 1608 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 1520 0 0 {name=MD8 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {master feedback inverter} 510 1454 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1660 0 0 {name=MD9 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {set path, stacked} 750 1608 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1780 0 0 {name=MD10 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {set path, stacked} 750 1728 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 1660 0 0 {name=MD11 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {slave hold} 890 1608 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 1400 0 0 {name=MD12 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {slave hold, wide for a fast qb rise} 750 1334 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 1520 0 0 {name=MD13 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {slave pull-up} 750 1454 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 860 1520 0 0 {name=MD14 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {slave pull-up} 890 1454 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 1660 0 0 {name=MD15 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reset wins over set} 1190 1608 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 1660 0 0 {name=MD16 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {slave output} 1050 1608 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1020 1400 0 0 {name=MD17 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {stacked NOR pull-up} 1050 1334 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1020 1520 0 0 {name=MD18 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {stacked NOR pull-up} 1050 1454 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1420 260 0 0 {name=MU19 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {up delay, small like the pass gate} 1450 208 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1420 120 0 0 {name=MU20 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {up delay, small like the pass gate} 1450 54 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 260 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {drives up switch and dump} 1590 208 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 120 0 0 {name=M4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {drives up switch and dump} 1590 54 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 2 0 {name=MU21 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {always-on pass gate, one small inverter delay} 1510 348 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1420 400 0 0 {name=MU22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {always-on pass gate, one small inverter delay} 1450 334 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1720 540 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {drives up switch and dump} 1750 488 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1720 400 0 0 {name=M2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {drives up switch and dump} 1750 334 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1420 1660 0 0 {name=MD19 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {down delay, small like the pass gate} 1450 1608 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1420 1520 0 0 {name=MD20 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {down delay, small like the pass gate} 1450 1454 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1660 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {drives down switch and dump} 1590 1608 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1520 0 0 {name=M8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {drives down switch and dump} 1590 1454 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1800 2 0 {name=MD21 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {always-on pass gate, one small inverter delay} 1510 1748 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1420 1800 0 0 {name=MD22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {always-on pass gate, one small inverter delay} 1450 1734 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1720 1940 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {drives down switch and dump} 1750 1888 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1720 1800 0 0 {name=M6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {drives down switch and dump} 1750 1734 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 840 0 0 {name=M9 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {both-high NAND} 1050 788 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 960 0 0 {name=M10 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {both-high NAND} 1050 908 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1020 700 0 0 {name=M11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {both-high NAND} 1050 634 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 700 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {both-high NAND} 1170 634 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 1240 0 0 {name=M13 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {hold inverter} 1050 1188 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1020 1100 0 0 {name=M14 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {hold inverter} 1050 1034 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1420 840 0 0 {name=M15 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reset NAND3, drives 8 gates} 1450 788 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1420 960 0 0 {name=M16 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reset NAND3, drives 8 gates} 1450 908 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1420 1080 0 0 {name=M17 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reset NAND3, drives 8 gates} 1450 1028 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1420 700 0 0 {name=M18 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {reset NAND3} 1450 634 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1540 700 0 0 {name=M19 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {reset NAND3} 1570 634 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1660 700 0 0 {name=M20 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {reset NAND3} 1690 634 0 0 0.13 0.13 {}
+T {Up master latch} 140 -160 0 0 0.4 0.4 {}
+T {Up slave latch} 680 -160 0 0 0.4 0.4 {}
+T {Up output drivers} 1360 -160 0 0 0.4 0.4 {}
+T {Down master latch} 140 1240 0 0 0.4 0.4 {}
+T {Down slave latch} 680 1240 0 0 0.4 0.4 {}
+T {Down output drivers} 1360 1240 0 0 0.4 0.4 {}
+T {Reset} 960 560 0 0 0.4 0.4 {}
+N 220 30 220 60 {}
+N 220 60 220 90 {}
+N 220 60 360 60 {}
+N 360 60 360 90 {}
+N 220 150 220 190 {}
+N 220 190 220 230 {}
+N 360 150 360 190 {}
+N 360 190 360 230 {}
+N 220 190 360 190 {}
+N 360 190 460 190 {}
+N 220 290 220 320 {}
+N 220 320 220 350 {}
+N 60 190 100 190 {}
+N 100 190 180 190 {}
+N 180 120 180 190 {}
+N 180 190 180 260 {}
+N 100 190 100 -80 {}
+N 100 -80 660 -80 {}
+N 660 -80 660 190 {}
+N 660 190 700 190 {}
+N 460 120 460 190 {}
+N 460 190 460 260 {}
+N 500 150 500 190 {}
+N 500 190 500 230 {}
+N 500 190 580 190 {}
+N 580 190 580 450 {}
+N 580 450 270 450 {}
+N 270 450 160 450 {}
+N 270 450 270 120 {}
+N 270 120 320 120 {}
+N 160 450 160 380 {}
+N 160 380 180 380 {}
+N 460 260 460 320 {}
+N 460 320 640 320 {}
+N 640 320 640 380 {}
+N 640 380 700 380 {}
+N 740 30 740 60 {}
+N 740 60 740 90 {}
+N 740 60 880 60 {}
+N 880 60 880 90 {}
+N 740 150 740 190 {}
+N 740 190 740 230 {}
+N 880 150 880 190 {}
+N 880 190 880 230 {}
+N 740 190 880 190 {}
+N 880 190 1000 190 {}
+N 740 290 740 320 {}
+N 740 320 740 350 {}
+N 700 120 700 190 {}
+N 700 190 700 260 {}
+N 840 260 820 260 {}
+N 820 260 820 480 {}
+N 820 480 980 480 {}
+N 980 480 1100 480 {}
+N 1100 480 1100 190 {}
+N 700 0 680 0 {}
+N 680 0 680 -100 {}
+N 680 -100 1220 -100 {}
+N 1220 -100 1220 190 {}
+N 640 380 640 440 {}
+N 640 440 800 440 {}
+N 800 440 800 120 {}
+N 800 120 840 120 {}
+N 1040 30 1040 60 {}
+N 1040 60 1040 90 {}
+N 1040 150 1040 190 {}
+N 1040 190 1040 230 {}
+N 1040 190 1100 190 {}
+N 1100 190 1180 190 {}
+N 1180 190 1180 230 {}
+N 1180 190 1220 190 {}
+N 1220 190 1300 190 {}
+N 1000 120 1000 190 {}
+N 1000 190 1000 260 {}
+N 1300 190 1400 190 {}
+N 1400 120 1400 190 {}
+N 1400 190 1400 260 {}
+N 1440 150 1440 190 {}
+N 1440 190 1440 230 {}
+N 1440 190 1540 190 {}
+N 1540 120 1540 190 {}
+N 1540 190 1540 260 {}
+N 1580 150 1580 190 {}
+N 1580 190 1580 230 {}
+N 1580 190 1860 190 {}
+N 1300 190 1300 370 {}
+N 1300 370 1440 370 {}
+N 1440 370 1580 370 {}
+N 1440 430 1580 430 {}
+N 1580 430 1580 470 {}
+N 1580 470 1700 470 {}
+N 1700 400 1700 470 {}
+N 1700 470 1700 540 {}
+N 1740 430 1740 470 {}
+N 1740 470 1740 510 {}
+N 1740 470 1860 470 {}
+N 220 1430 220 1460 {}
+N 220 1460 220 1490 {}
+N 220 1460 360 1460 {}
+N 360 1460 360 1490 {}
+N 220 1550 220 1590 {}
+N 220 1590 220 1630 {}
+N 360 1550 360 1590 {}
+N 360 1590 360 1630 {}
+N 220 1590 360 1590 {}
+N 360 1590 460 1590 {}
+N 220 1690 220 1720 {}
+N 220 1720 220 1750 {}
+N 60 1590 100 1590 {}
+N 100 1590 180 1590 {}
+N 180 1520 180 1590 {}
+N 180 1590 180 1660 {}
+N 100 1590 100 1320 {}
+N 100 1320 660 1320 {}
+N 660 1320 660 1590 {}
+N 660 1590 700 1590 {}
+N 460 1520 460 1590 {}
+N 460 1590 460 1660 {}
+N 500 1550 500 1590 {}
+N 500 1590 500 1630 {}
+N 500 1590 580 1590 {}
+N 580 1590 580 1850 {}
+N 580 1850 270 1850 {}
+N 270 1850 160 1850 {}
+N 270 1850 270 1520 {}
+N 270 1520 320 1520 {}
+N 160 1850 160 1780 {}
+N 160 1780 180 1780 {}
+N 460 1660 460 1720 {}
+N 460 1720 640 1720 {}
+N 640 1720 640 1780 {}
+N 640 1780 700 1780 {}
+N 740 1430 740 1460 {}
+N 740 1460 740 1490 {}
+N 740 1460 880 1460 {}
+N 880 1460 880 1490 {}
+N 740 1550 740 1590 {}
+N 740 1590 740 1630 {}
+N 880 1550 880 1590 {}
+N 880 1590 880 1630 {}
+N 740 1590 880 1590 {}
+N 880 1590 1000 1590 {}
+N 740 1690 740 1720 {}
+N 740 1720 740 1750 {}
+N 700 1520 700 1590 {}
+N 700 1590 700 1660 {}
+N 840 1660 820 1660 {}
+N 820 1660 820 1880 {}
+N 820 1880 940 1880 {}
+N 940 1880 1100 1880 {}
+N 1100 1880 1100 1590 {}
+N 700 1400 680 1400 {}
+N 680 1400 680 1300 {}
+N 680 1300 1220 1300 {}
+N 1220 1300 1220 1590 {}
+N 640 1780 640 1840 {}
+N 640 1840 800 1840 {}
+N 800 1840 800 1520 {}
+N 800 1520 840 1520 {}
+N 1040 1430 1040 1460 {}
+N 1040 1460 1040 1490 {}
+N 1040 1550 1040 1590 {}
+N 1040 1590 1040 1630 {}
+N 1040 1590 1100 1590 {}
+N 1100 1590 1180 1590 {}
+N 1180 1590 1180 1630 {}
+N 1180 1590 1220 1590 {}
+N 1220 1590 1300 1590 {}
+N 1000 1520 1000 1590 {}
+N 1000 1590 1000 1660 {}
+N 1300 1590 1400 1590 {}
+N 1400 1520 1400 1590 {}
+N 1400 1590 1400 1660 {}
+N 1440 1550 1440 1590 {}
+N 1440 1590 1440 1630 {}
+N 1440 1590 1540 1590 {}
+N 1540 1520 1540 1590 {}
+N 1540 1590 1540 1660 {}
+N 1580 1550 1580 1590 {}
+N 1580 1590 1580 1630 {}
+N 1580 1590 1860 1590 {}
+N 1300 1590 1300 1770 {}
+N 1300 1770 1440 1770 {}
+N 1440 1770 1580 1770 {}
+N 1440 1830 1580 1830 {}
+N 1580 1830 1580 1870 {}
+N 1580 1870 1700 1870 {}
+N 1700 1800 1700 1870 {}
+N 1700 1870 1700 1940 {}
+N 1740 1830 1740 1870 {}
+N 1740 1870 1740 1910 {}
+N 1740 1870 1860 1870 {}
+N 1040 730 1040 770 {}
+N 1040 770 1040 810 {}
+N 1160 730 1160 770 {}
+N 1040 770 1160 770 {}
+N 1160 770 1400 770 {}
+N 1040 870 1040 900 {}
+N 1040 900 1040 930 {}
+N 1000 700 1000 770 {}
+N 1000 770 1000 840 {}
+N 1000 770 980 770 {}
+N 980 770 980 480 {}
+N 940 1880 940 1020 {}
+N 940 1020 940 960 {}
+N 940 960 1000 960 {}
+N 940 1020 1100 1020 {}
+N 1100 1020 1100 700 {}
+N 1100 700 1120 700 {}
+N 1000 1100 1000 1170 {}
+N 1000 1170 1000 1240 {}
+N 900 1170 1000 1170 {}
+N 1040 1130 1040 1170 {}
+N 1040 1170 1040 1210 {}
+N 1040 1170 1380 1170 {}
+N 1380 1170 1380 1080 {}
+N 1380 1080 1400 1080 {}
+N 1380 1170 1620 1170 {}
+N 1620 1170 1620 700 {}
+N 1620 700 1640 700 {}
+N 1440 730 1440 770 {}
+N 1440 770 1440 810 {}
+N 1560 730 1560 770 {}
+N 1680 730 1680 770 {}
+N 1440 770 1560 770 {}
+N 1560 770 1680 770 {}
+N 1680 770 1780 770 {}
+N 1440 870 1440 900 {}
+N 1440 900 1440 930 {}
+N 1440 990 1440 1020 {}
+N 1440 1020 1440 1050 {}
+N 1400 700 1400 770 {}
+N 1400 770 1400 840 {}
+N 880 620 1340 620 {}
+N 1340 620 1520 620 {}
+N 1520 620 1520 700 {}
+N 1340 620 1340 960 {}
+N 1340 960 1400 960 {}
+N 220 410 220 380 {}
+N 360 290 360 260 {}
+N 220 -30 220 0 {}
+N 500 290 500 260 {}
+N 500 90 500 120 {}
+N 740 410 740 380 {}
+N 880 290 880 260 {}
+N 740 -30 740 0 {}
+N 1180 290 1180 260 {}
+N 1040 290 1040 260 {}
+N 1040 -30 1040 0 {}
+N 220 1810 220 1780 {}
+N 360 1690 360 1660 {}
+N 220 1370 220 1400 {}
+N 500 1690 500 1660 {}
+N 500 1490 500 1520 {}
+N 740 1810 740 1780 {}
+N 880 1690 880 1660 {}
+N 740 1370 740 1400 {}
+N 1180 1690 1180 1660 {}
+N 1040 1690 1040 1660 {}
+N 1040 1370 1040 1400 {}
+N 1440 290 1440 260 {}
+N 1440 90 1440 120 {}
+N 1580 290 1580 260 {}
+N 1580 90 1580 120 {}
+N 1740 570 1740 540 {}
+N 1740 370 1740 400 {}
+N 1440 1690 1440 1660 {}
+N 1440 1490 1440 1520 {}
+N 1580 1690 1580 1660 {}
+N 1580 1490 1580 1520 {}
+N 1740 1970 1740 1940 {}
+N 1740 1770 1740 1800 {}
+N 1040 990 1040 960 {}
+N 1040 670 1040 700 {}
+N 1160 670 1160 700 {}
+N 1040 1270 1040 1240 {}
+N 1040 1070 1040 1100 {}
+N 1440 1110 1440 1080 {}
+N 1440 670 1440 700 {}
+N 1560 670 1560 700 {}
+N 1680 670 1680 700 {}
+C {lab_pin.sym} 360 60 0 1 {name=l1 sig_type=std_logic lab=up_mp}
+C {lab_pin.sym} 220 320 0 1 {name=l2 sig_type=std_logic lab=up_ma}
+C {lab_pin.sym} 180 0 0 0 {name=l3 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 320 260 0 0 {name=l4 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 580 190 0 1 {name=l5 sig_type=std_logic lab=up_master_b}
+C {lab_pin.sym} 640 320 0 1 {name=l6 sig_type=std_logic lab=up_master}
+C {lab_pin.sym} 880 60 0 1 {name=l7 sig_type=std_logic lab=up_sp}
+C {lab_pin.sym} 740 320 0 1 {name=l8 sig_type=std_logic lab=up_sa}
+C {lab_pin.sym} 1040 60 0 1 {name=l9 sig_type=std_logic lab=up_qn}
+C {lab_pin.sym} 1000 190 0 0 {name=l10 sig_type=std_logic lab=qbu}
+C {lab_pin.sym} 1000 0 0 0 {name=l11 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 1140 260 0 0 {name=l12 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 1300 190 0 1 {name=l13 sig_type=std_logic lab=qu}
+C {lab_pin.sym} 1400 400 0 0 {name=l14 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1620 400 0 1 {name=l15 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 360 1460 0 1 {name=l16 sig_type=std_logic lab=dn_mp}
+C {lab_pin.sym} 220 1720 0 1 {name=l17 sig_type=std_logic lab=dn_ma}
+C {lab_pin.sym} 180 1400 0 0 {name=l18 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 320 1660 0 0 {name=l19 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 580 1590 0 1 {name=l20 sig_type=std_logic lab=dn_master_b}
+C {lab_pin.sym} 640 1720 0 1 {name=l21 sig_type=std_logic lab=dn_master}
+C {lab_pin.sym} 880 1460 0 1 {name=l22 sig_type=std_logic lab=dn_sp}
+C {lab_pin.sym} 740 1720 0 1 {name=l23 sig_type=std_logic lab=dn_sa}
+C {lab_pin.sym} 1040 1460 0 1 {name=l24 sig_type=std_logic lab=dn_qn}
+C {lab_pin.sym} 1000 1590 0 0 {name=l25 sig_type=std_logic lab=qbd}
+C {lab_pin.sym} 1000 1400 0 0 {name=l26 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 1140 1660 0 0 {name=l27 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 1300 1590 0 1 {name=l28 sig_type=std_logic lab=qd}
+C {lab_pin.sym} 1400 1800 0 0 {name=l29 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1620 1800 0 1 {name=l30 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1540 190 0 0 {name=l31 sig_type=std_logic lab=up_inverted}
+C {lab_pin.sym} 1540 1590 0 0 {name=l32 sig_type=std_logic lab=dn_inverted}
+C {lab_pin.sym} 1700 470 0 0 {name=l33 sig_type=std_logic lab=up_passed}
+C {lab_pin.sym} 1700 1870 0 0 {name=l34 sig_type=std_logic lab=dn_passed}
+C {lab_pin.sym} 1040 900 0 1 {name=l35 sig_type=std_logic lab=na}
+C {lab_pin.sym} 1380 1170 0 1 {name=l36 sig_type=std_logic lab=holdb}
+C {lab_pin.sym} 1780 770 0 1 {name=l37 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 1440 900 0 1 {name=l38 sig_type=std_logic lab=r1}
+C {lab_pin.sym} 1440 1020 0 1 {name=l39 sig_type=std_logic lab=r2}
+C {lab_pin.sym} 1400 770 0 0 {name=l40 sig_type=std_logic lab=both}
+C {lab_pin.sym} 220 260 0 1 {name=l41 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 410 0 1 {name=l42 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 360 290 0 1 {name=l43 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 -30 0 1 {name=l44 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 220 120 0 1 {name=l45 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 360 120 0 1 {name=l46 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 500 290 0 1 {name=l47 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 500 90 0 1 {name=l48 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 740 260 0 1 {name=l49 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 410 0 1 {name=l50 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 880 290 0 1 {name=l51 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 -30 0 1 {name=l52 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 740 120 0 1 {name=l53 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 880 120 0 1 {name=l54 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1180 290 0 1 {name=l55 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1040 290 0 1 {name=l56 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1040 -30 0 1 {name=l57 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1040 120 0 1 {name=l58 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 220 1660 0 1 {name=l59 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 1810 0 1 {name=l60 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 360 1690 0 1 {name=l61 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 1370 0 1 {name=l62 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 220 1520 0 1 {name=l63 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 360 1520 0 1 {name=l64 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 500 1690 0 1 {name=l65 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 500 1490 0 1 {name=l66 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 740 1660 0 1 {name=l67 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 1810 0 1 {name=l68 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 880 1690 0 1 {name=l69 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 1370 0 1 {name=l70 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 740 1520 0 1 {name=l71 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 880 1520 0 1 {name=l72 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1180 1690 0 1 {name=l73 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1040 1690 0 1 {name=l74 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1040 1370 0 1 {name=l75 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1040 1520 0 1 {name=l76 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1440 290 0 1 {name=l77 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1440 90 0 1 {name=l78 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1580 290 0 1 {name=l79 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1580 90 0 1 {name=l80 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1580 400 0 1 {name=l81 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1440 400 0 1 {name=l82 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1740 570 0 1 {name=l83 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1740 370 0 1 {name=l84 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1440 1690 0 1 {name=l85 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1440 1490 0 1 {name=l86 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1580 1690 0 1 {name=l87 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1580 1490 0 1 {name=l88 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1580 1800 0 1 {name=l89 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1440 1800 0 1 {name=l90 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1740 1970 0 1 {name=l91 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1740 1770 0 1 {name=l92 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1040 840 0 1 {name=l93 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1040 990 0 1 {name=l94 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1040 670 0 1 {name=l95 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1160 670 0 1 {name=l96 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1040 1270 0 1 {name=l97 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1040 1070 0 1 {name=l98 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1440 840 0 1 {name=l99 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1440 960 0 1 {name=l100 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1440 1110 0 1 {name=l101 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1440 670 0 1 {name=l102 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1560 670 0 1 {name=l103 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1680 670 0 1 {name=l104 sig_type=std_logic lab=vdda}
