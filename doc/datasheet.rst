@@ -71,11 +71,11 @@ Pins
 Characteristics
 ---------------
 
-All figures are from transistor simulations of the schematic, with an estimated
-3 fF of wire on every ring node, at the typical corner (tt, 1.2 V, 27 C) unless a
-column says otherwise. They come from run G, which the README names with every
-corner. The drawn ring and bias are judged on their own, and there is no model
-yet.
+All figures are from transistor simulations of the drawn ring and replica bias,
+extracted from their layout, with the other blocks from their schematics, at the
+typical corner (tt, 1.2 V, 27 C) unless a column says otherwise. They come from
+run W, and the mismatch samples and power from run CI, which the README names
+with every corner. There is no model yet.
 
 .. list-table::
    :header-rows: 1
@@ -84,42 +84,41 @@ yet.
      - Value
      - Condition
    * - LSB
-     - 151.58 ps (151.60 at ss_cold, 151.55 at ff_hot)
+     - 151.54 ps (151.57 at ss_cold, 151.51 at ff_hot)
      - least-squares slope over 21 codes from 0 to 127
    * - Offset
-     - 293.9 ps (551.0 at ss_cold, 177.6 at ff_hot)
+     - 235.5 ps (454.0 at ss_cold, 144.2 at ff_hot)
      - intercept of the same fit, untrimmed
    * - Endpoint INL
-     - 0.197 LSB
+     - 0.308 LSB
      - the 21 codes of the sweep
    * - DNL
-     - 0.332 LSB (0.255 at ss_cold, 0.270 at ff_hot)
+     - 0.379 LSB (0.248 at ss_cold, 0.369 at ff_hot)
      - codes 16 to 50, across the first lap boundary
    * - Lock time
-     - 0.94 µs (tt), 1.39 µs (ss_cold), 1.05 µs (ff_hot)
+     - 1.16 µs (tt), 1.41 µs (ss_cold), 1.08 µs (ff_hot)
      - from ``en`` rising, filter discharged
    * - Pump reference start-up
      - 6.4 ns (tt), 8.9 ns (ss_cold), 5.0 ns (ff_hot)
      - to 90% of the final current
    * - First pulse after ``oe`` toggles
-     - 0.039 LSB (0.107 at ss_cold, 0.090 at ff_hot)
+     - 0.155 LSB (0.192 at ss_cold, 0.054 at ff_hot)
      - code 100, against the burst's last pulse
    * - Analog power
-     - 343.1 µW
+     - 325.4 µW
      - locked, code 64, 1.2 V, 27 C
    * - Loop phase margin
-     - 55.1 degrees (59.5 at ss_cold, 53.0 at ff_hot)
+     - 57.7 degrees (59.3 at ss_cold, 52.6 at ff_hot)
      - loop bench, with the bias lag and the sampling delay
    * - Transistors
-     - 599 MOS
+     - 616 MOS
      - seven analog cells; the lap controller is logic
    * - Frame rate
      - 25 MS/s
      - 100 MHz reference, four periods a frame
 
-In mismatch the DNL row is not met. Sample 4 of the four fixed-seed samples at
-tt locks and shows 0.866 LSB at code 34, and the other three samples do not pass
-the bench's lock check in their measured windows.
+In mismatch the DNL row is not met. The four fixed-seed samples at tt show 0.715,
+0.672, 0.608 and 0.401 LSB (run CI), so three of them exceed the 0.5 LSB limit.
 
 Curves
 ------
@@ -128,15 +127,15 @@ The plots are drawn by ``tools/plots.py`` from the runs named in the README.
 
 .. figure:: img/transfer.png
 
-   Pulse width and endpoint INL against code at each corner (sweep bench, run G,
-   schematic).
+   Pulse width and endpoint INL against code at each corner (sweep bench, run CI,
+   extracted core).
 
 .. figure:: img/dnl.png
 
-   DNL over codes 16 to 50 at each corner and in the mismatch samples that locked (dnl bench, run G,
-   schematic).
+   DNL over codes 16 to 50 at each corner and in the mismatch samples that locked (dnl bench, run CI,
+   extracted core).
 
 .. figure:: img/lock.png
 
    Control voltage while the loop locks from a discharged filter at tt, ``en``
-   rising at 0.1 µs (lock bench, run G, schematic).
+   rising at 0.1 µs (lock bench, run CI, extracted core).

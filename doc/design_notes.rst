@@ -332,7 +332,9 @@ and the planted power fault's own coarse and measured runs, 12 minutes, follow
 the rows.
 
 Two more attempts. The stored table now holds the planted power fault's start
-too, so the faults check runs only its measured run. A cap on the time step
+too, so the faults check runs only its measured run, and ``make signoff`` runs
+twice as many runs as there are cores, so that the three lock runs, which come
+late in the rows' order and take longest, start with the first ones. A cap on the time step
 (``tran 50p STOP 0 200p`` in place of the default 50 ps) cut a 300 ns power run at
 tt from 147 to 112 CPU seconds, where the ring is held for more than half the run,
 but a whole DNL measured run at tt only from 1346 to 1283 CPU seconds (5%), so it
@@ -340,6 +342,17 @@ was not adopted. ngspice's own accounting of that power run gives 130 of its 145
 seconds to loading the devices (22050 iterations of about 640 PSP transistors),
 so the cost follows the transistor count and the simulated time, and the rows
 need about 300 CPU minutes, 38 minutes on eight cores even if perfectly packed.
+
+The drawn core's extracted wiring adds about 25% to every whole-circuit run. The
+whole ``.ci/run`` on a clean clone of commit "Results of run W on the drawn core,
+stored starts from it, and the open items" (run CI) took 65 minutes (3891 s) on
+eight cores, while other runs shared the machine for parts of it. Every bench and
+the planted power fault found their stored starts. The measured runs took 17 CPU
+minutes for a sweep, 24 to 26 for a DNL run at a corner or in a mismatch sample,
+30 to 32 for a lock run, 11 for a toggle run and 8.5 for the power run, 378 CPU
+minutes in all (sampled from ``ps`` every 15 seconds). The rows took 56 minutes and
+the faults 8. At 47 minutes of perfectly packed rows, 40 minutes is out of reach
+with these benches on eight cores, and the time stays listed.
 
 Every transistor bench exceeds its line of the plan's CPU table, which assumed the
 speed of a plain ring.
@@ -428,8 +441,8 @@ period, steps it by 4 mV for the dynamic Kvco, fits a delay to the period's
 response (the bias poles and the ring's own averaging), runs the pump at the
 locked vctrl, takes the filter's impedance from an .ac run and adds the
 half-period sampling delay. The dump follower's loop is opened in a copy of the
-pump. Runs of ``signoff sim`` at each corner and crossing, with the extracted ring
-and bias and the schematic pump and filter.
+pump. Runs of ``signoff sim`` at each corner (run CI) and crossing (run X), with
+the extracted ring and bias and the schematic pump and filter.
 
 .. list-table::
    :header-rows: 1
@@ -445,81 +458,81 @@ and bias and the schematic pump and filter.
    * - tt
      - 0.300
      - 326
-     - 6.50
+     - 6.69
      - 0
-     - 5.02
-     - 57.9
-     - 86.5
+     - 5.16
+     - 57.7
+     - 86.4
    * - ss_cold
      - 0.365
      - 247
-     - 7.19
-     - -16%
-     - 4.56
-     - 59.7
-     - 86.8
+     - 7.50
+     - -15%
+     - 4.75
+     - 59.3
+     - 86.5
    * - ff_hot
      - 0.313
      - 371
-     - 5.80
-     - +1%
-     - 4.73
-     - 52.8
-     - 86.5
+     - 6.00
+     - +2%
+     - 4.88
+     - 52.6
+     - 86.4
    * - ss, 1.08 V, 125 C
      - 0.479
      - 146
-     - 5.87
-     - -60%
-     - 2.39
-     - 57.6
-     - 86.8
+     - 6.22
+     - -58%
+     - 2.51
+     - 58.0
+     - 86.6
    * - ss, 1.32 V, -40 C
      - 0.278
-     - 368
-     - 7.32
-     - +27%
-     - 6.72
-     - 52.7
-     - 87.1
+     - 367
+     - 7.49
+     - +26%
+     - 6.86
+     - 52.3
+     - 87.0
    * - ff, 1.08 V, -40 C
      - 0.255
      - 472
-     - 7.10
-     - +58%
-     - 6.97
-     - 51.5
-     - 86.2
+     - 7.28
+     - +57%
+     - 7.14
+     - 51.1
+     - 86.0
    * - ff, 1.08 V, 125 C
      - 0.325
      - 299
-     - 5.46
-     - -23%
-     - 3.70
-     - 52.7
-     - 86.2
+     - 5.69
+     - -22%
+     - 3.83
+     - 52.8
+     - 86.1
    * - tt, passives wcs
      - 0.309
      - 346
-     - 5.94
+     - 6.13
      - -3%
-     - 5.26
-     - 56.8
-     - 86.9
+     - 5.42
+     - 56.4
+     - 86.8
    * - tt, passives bcs
      - 0.290
      - 326
-     - 7.21
+     - 7.41
      - +11%
-     - 5.08
-     - 55.3
-     - 86.1
+     - 5.21
+     - 55.2
+     - 86.0
 
-Both margins hold at every corner and crossing. Icp·Kvco at tt is 2120
+Both margins hold at every corner and crossing. Icp·Kvco at tt is 2183
 µA·MHz/V, against 2064 with the schematic ring and bias, because ``itrack`` was cut
 to 0.78 µA to offset the higher Kvco (326 MHz/V) of the bias centred on the
-extracted ring. It stays within 30% of tt at ss_cold, ff_hot and three crossings, but
-not at ss with 1.08 V and 125 C (-60%) or at ff with 1.08 V and -40 C (+58%).
+extracted ring. It stays within 30% of tt at ss_cold, ff_hot and four crossings, but
+not at ss with 1.08 V and 125 C (-58%) or at ff with 1.08 V and -40 C (+57%).
 There Kvco alone is 55% under and 45% over that at tt, and the reference's share
 of the pump current alone would leave them at -59% and +47% (DC sweeps of the
 extracted bias, outside the benches), so no size of ``MT`` brings them within
@@ -537,13 +550,13 @@ and bias, and the ring and bias sweep table still holds the schematic's. What
 failed there:
 
 - ss with 1.08 V and 125 C: vctrl at lock is 0.479 V, inside the 0.5 V planned
-  as the pump's range at 1.08 V, but Kvco falls to 146 MHz/V and Icp·Kvco to 40%
-  of tt. The loop stays stable (57.6 degrees), with a 2.39 MHz crossover.
+  as the pump's range at 1.08 V, but Kvco falls to 146 MHz/V and Icp·Kvco to 42%
+  of tt. The loop stays stable (58.0 degrees), with a 2.51 MHz crossover.
 - ff with 1.08 V and -40 C: vctrl at lock is 0.255 V, just inside the planned
-  0.25 V, but Kvco rises to 472 MHz/V and Icp·Kvco to 158% of tt. The phase
-  margin is 51.5 degrees.
-- The B-tap rise and fall differ by up to 51 ps at ss_cold and 36 ps at ss with
-  1.08 V and 125 C on the schematic ring, against 15 ps that the DNL budget
+  0.25 V, but Kvco rises to 472 MHz/V and Icp·Kvco to 157% of tt. The phase
+  margin is 51.1 degrees.
+- The B-tap rise and fall differ by 43.7 ps at ss_cold on the drawn ring (run B2)
+  and by 11 to 25 ps at the crossings (run X), against 15 ps that the DNL budget
   allows.
 
 The square-law converter follows mobility, so it is strongest cold and at ff,
@@ -596,38 +609,48 @@ Benches that start locked, in mismatch (row dnl_mismatch)
    circuit rather than of the bench. It points at mismatch in the ring and tap
    paths well beyond the 6 ps a stage that the sizing assumed, which has not yet
    been split by block.
+   Attempt 4 (runs W and CI, drawn core): the pump's switch drives aligned and
+   ``b0`` buffered into the pulser, which halved the phase wander at tt in the
+   schematic (run P2), and a coarse run that locked far from its start runs
+   again from its end. On the schematic the extra run alone did not lock sample
+   1 (its third coarse run ended with a period 20.9 ps off 10 ns). On the drawn
+   core, samples 1 and 3 needed two coarse runs and samples 2 and 4 three
+   (run W). From those starts every sample is locked in its measured window, and
+   the DNL is 0.715, 0.672, 0.608 and 0.401 LSB in samples 1 to 4, worst at codes
+   26, 37, 27 and 42 (run CI). Sample 4 meets the row, and the other three miss
+   it at steps inside a lap, not at the lap boundary, which points at stage and
+   tap-buffer mismatch. Splitting it by block, and larger starving devices and
+   tap buffers, are the next attempts.
 
-The extracted core in the whole circuit
-   Attempt 1 (run K): the whole-circuit benches keep the schematic ring with its
+The extracted core in the whole circuit (done)
+   Attempt 1 (run K): the whole-circuit benches kept the schematic ring with its
    3 fF estimate, because the extracted ring runs about 20% faster and its lock
-   voltage would be 0.196, 0.300 and 0.175 V at tt, ss_cold and ff_hot. Attempt 2:
-   a replica bias centred on the extracted ring (run B: the loop bench at every
-   corner and crossing, the ring and bias sweep at the three corners and a whole
-   ``signoff run signoff/core.toml``; run P: ``make presets`` with it in the whole
-   circuit, stopped after the first coarse runs). A copy of the
-   follower and converter with its input at 0 V sets the converter's current at
-   0 V, five times that current is taken out of the converter's diode, so the
-   converter starts at about 0.2 V at every corner, the converter is short
-   (0.4/0.9 µm) and mirrored 3:7 into ``vbn``, and the minimum current is 12 µA.
-   The loop bench then gave vctrl at lock between 0.255 and 0.479 V at every
-   corner and crossing, both margins above 45 degrees (46.7 at ff with 1.08 V and
-   -40 C), and ring and bias power of 238.6 µW at tt, and ``core.toml`` passed.
-   But Icp·Kvco rose to 2872 µA·MHz/V at tt (39% over this circuit), and the
-   whole-circuit coarse runs on the extracted core showed tap-0 periods 20 to 30 ps
-   off 10 ns from one cycle to the next in a pattern that repeats every frame,
-   while the phase stayed within 25 ps. The first coarse runs of the DNL bench at
-   tt and ff_hot, the sweep at ff_hot and mismatch samples 1 and 2 failed the lock
-   check. That bias is not in this version. The next attempt should cut the pump
-   current so that Icp·Kvco returns to about 2000 µA·MHz/V, and find whether the
-   period error is the ring's own or that of tap 0's B buffer, which carries the
-   loads that change within a frame.
+   voltage would have been 0.196, 0.300 and 0.175 V at tt, ss_cold and ff_hot.
+   Attempt 2 (runs B and P): a replica bias centred on the drawn ring put vctrl
+   at lock between 0.255 and 0.479 V at every corner and crossing, but Icp·Kvco
+   rose 39% at tt, and the whole-circuit coarse runs at tt and ff_hot and in two
+   mismatch samples failed the lock check, with tap-0 periods 20 to 30 ps off
+   10 ns in a pattern that repeats every frame. Attempt 3 (runs B2, P2 and W):
+   a long ``itrack`` copy brings Icp·Kvco back to the schematic loop's (Design
+   failures, Pump gain on the drawn ring), and the frame pattern was traced to
+   the pump's switch drives and to the load on ``b0`` (Design failures, Pump
+   switch halves driven out of step, Select change during the comparison, Load
+   of b0 that follows the pulser's state). With both, every coarse run at the
+   three corners locked in its first run, and every row at tt, ss_cold and
+   ff_hot holds on the drawn core (run W). ``signoff/dator.toml`` gives ring and
+   bias their layouts.
 
-Icp times Kvco at ss_cold and the crossed corners
+Icp times Kvco at the crossed corners
    Attempt 1: a fixed pump current, 81 against 191 MHz/V Kvco (first circuit).
-   Attempt 2 (this circuit): the pump follows the ring's control current through
-   ``itrack``, with a 2.5 µA share from the reference, within 3% at ff_hot but
-   36% under tt at ss_cold and 76% under at ss with 1.08 V and 125 C, because the
-   converter's gain falls there and the pump follows the current, not the gain.
+   Attempt 2: the pump follows the ring's control current through ``itrack``,
+   with a 2.5 µA share from the reference, within 3% at ff_hot but 36% under tt
+   at ss_cold and 76% under at ss with 1.08 V and 125 C, because the converter's
+   gain falls there and the pump follows the current, not the gain. Attempt 3
+   (this circuit, runs B2 and W): the bias centred on the drawn ring and a long
+   ``itrack`` copy whose share rises at ss_cold and falls at ff_hot. Icp·Kvco is
+   now -15% at ss_cold and +2% at ff_hot, but -58% at ss with 1.08 V and 125 C
+   and +57% at ff with 1.08 V and -40 C (run X), where Kvco alone is 55% under and 45%
+   over tt. A converter whose gain rises at ss and low supply is still needed.
 
 Skew of the ring stage and its tap buffers
    Attempt 1: tap buffers sized for tt (this circuit). Attempt 2: a longer

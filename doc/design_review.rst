@@ -166,31 +166,33 @@ is the whole sign-off run that the README names.
      - Now: ``pfd_hold`` in the lap controller, and a logic bench check of the
        order at every release. The sweep prints the direction and width of the
        first pump pulse after the release at every corner: UP at all three, but
-       1.31, 1.67 and 1.13 ns wide at tt, ss_cold and ff_hot (run F), over the
-       1 ns aim, because the ring's first edge comes 0.78 ns after the releasing
-       reference edge. Listed.
+       1.12 and 1.34 ns wide at tt and ss_cold and 0.997 ns at ff_hot (run W),
+       over the 1 ns aim at two corners, because the ring's first edge comes
+       about 0.8 ns after the releasing reference edge. Listed.
    * - R12
      - The ring nodes carried no wire. With 10% more node capacitance vctrl at
        lock rose past the pump's range at ss_cold.
      - serious
      - An estimated 3 fF of wire on every ring node in the schematic until the
        extracted layout replaces it, and vctrl at lock at most 0.5 V at ss_cold.
-     - Now: the wire estimate is in ``ring_stage`` (left out of LVS). vctrl at
-       lock is 0.283, 0.405 and 0.280 V at tt, ss_cold and ff_hot (kvco bench),
-       but 0.641 V at ss with 1.08 V and 125 C, listed. The drawn ring carries
-       3.57 fF a node and runs about 20% faster than the schematic with the
-       estimate, so the estimate is pessimistic.
+     - Now: the whole-circuit benches run the drawn ring and bias, whose
+       extraction carries 3.40 to 3.61 fF a node. vctrl at lock is 0.300, 0.365
+       and 0.313 V at tt, ss_cold and ff_hot (loop bench, run W) and 0.255 to
+       0.479 V at the crossings (run B2). The schematic keeps its 3 fF estimate
+       (left out of LVS), which proved pessimistic: the drawn ring runs about 20%
+       faster.
    * - R13
      - Raising the converter gain until ss_cold reached 150 MHz/V would take tt
        to about 354 MHz/V and its phase margin to 41 degrees.
      - serious
      - The loop is designed for Icp times Kvco, within 30% of tt at every
        corner, with the pump current following the ring's control current.
-     - Now: the pump current is twice the sum of ``itrack``, a copy of the
-       ring's control current, and 2.5 µA from the reference. The product is
-       within 3% of tt at ff_hot but 36% low at ss_cold and 76% low at ss with
-       1.08 V and 125 C, because the converter's gain falls there (loop bench).
-       Listed.
+     - Now: the pump current is twice the sum of ``itrack``, a long copy of the
+       ring's control current, and 2.5 µA from the reference. On the drawn core
+       the product is 2183 µA·MHz/V at tt, -15% at ss_cold and +2% at ff_hot
+       (loop bench, run W), but -58% at ss with 1.08 V and 125 C and +57% at ff
+       with 1.08 V and -40 C (run X), because the converter's gain follows
+       mobility. The crossings are listed.
    * - R14
      - CI took 95 minutes. Opening every window after 1 µs, the model run, the
        loop bench, mismatch and the faults would add about 140 minutes.
@@ -198,11 +200,12 @@ is the whole sign-off run that the README names.
      - xtrtol=7, an aligned release with windows three frames after it, a
        sweep of about 20 codes, a lock run no longer than it needs, the CPU
        time of every bench per corner, and CI held to 40 minutes.
-     - Now: all of these, with a coarse run in every bench that starts locked
-       (design notes, Benches that start locked). The whole-circuit benches
-       cost about 360 CPU minutes with xtrtol=7, and ``.ci/run`` took 58 minutes
-       on eight cores on a clean clone, over the 40 minutes. Listed, with the xtrtol check, whose
-       DNL comparison moved by more than 0.02 LSB.
+     - Now: all of these, with coarse runs whose starts are stored (design
+       notes, Benches that start locked). On the drawn core the whole-circuit
+       rows cost about 380 CPU minutes with xtrtol=7, and ``.ci/run`` took 65
+       minutes on eight cores on a clean clone (run CI), over the 40 minutes.
+       Listed, with the xtrtol check, whose DNL comparison moved by more than
+       0.02 LSB.
    * - R15
      - At ff_hot the loop settled at a phase of -360 ps, a pump imbalance of
        about 3.6% answered by a DN pulse every period, with ripple on vctrl
@@ -210,10 +213,13 @@ is the whole sign-off run that the README names.
      - minor
      - Balance the pump at the locked vctrl of every corner, and print the
        locked phase.
-     - Now: up and down come from one PMOS diode, within 1.5% from 0.3 to 0.5 V
-       in DC, and within 2.5 to 4% in the loop bench's pump runs. The lock bench
-       prints the locked phase, -320, -336 and -269 ps at tt, ss_cold and ff_hot (run F), so
-       the imbalance that remains is not in the DC currents alone. Open.
+     - Now: up and down come from one PMOS diode, within 1.0 to 2.5% in the
+       loop bench's pump runs. The rest of the offset was gate charge: the PFD
+       drove each switch's two halves about 95 ps apart. Both halves now come
+       from one flip-flop output and the switches are a quarter of their size,
+       and the locked phase in the sweep is -143, -161 and -149 ps at tt,
+       ss_cold and ff_hot (run W, against -320 to -336 before). What remains is
+       about 0.6 fC a comparison (run P2).
    * - R16
      - The pump's dump follower is a feedback amplifier whose stability nothing
        showed.
@@ -227,9 +233,12 @@ is the whole sign-off run that the README names.
      - minor
      - The schematics become the sources, the generators go, and the drawn
        cells and every cell whose topology changes are redrawn with wires.
-     - Now: ``ring_stage``, ``ring``, ``bias``, ``cp`` and ``lpf`` are drawn
-       with wires in signal-flow order, with a size reason beside each device.
-       ``pfd``, ``mux`` and ``pulser`` keep their labelled layout.
+     - Now: ``ring_stage``, ``ring``, ``bias``, ``cp``, ``lpf``, ``pfd`` and
+       ``pulser`` are drawn with wires in signal-flow order, with a size reason
+       beside each device. In the pulser, the supplies, ``rm_s2`` and the nets
+       between its blocks still join by labels, the first because the planted
+       power fault moves that one label. ``mux``, whose topology has not
+       changed, keeps its labelled layout.
    * - R18
      - Widths alternate by about 0.15 LSB between even and odd codes, and the
        sweep's codes were all even but one.

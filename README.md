@@ -40,11 +40,13 @@ names its run:
 - CI: the `.ci/run` of the landing commit on a clean clone, which ran every row
   again with the stored starts, and the only run of the mismatch samples, the
   power row and the planted faults on this circuit.
-- B2: the whole `signoff run signoff/core.toml`, the ring and bias sweep at tt and
-  ss_cold and `make crossings`' loop bench runs of commit "Lengthen the itrack
-  copy so that the pump gain on the drawn ring matches the schematic loop"
-  (extracted ring and bias, with the pump switches before their drives were
-  aligned). It ended SIGNOFF PASS.
+- B2: the whole `signoff run signoff/core.toml` and the ring and bias sweep at
+  tt and ss_cold of commit "Lengthen the itrack copy so that the pump gain on the
+  drawn ring matches the schematic loop" (extracted ring and bias). The core run
+  ended SIGNOFF PASS.
+
+- X: `make crossings` (ring and bias sweep and loop bench at the six crossed
+  corners) on the files of run W's commit.
 
 `signoff/pending` lists every row that is not met, with its reason.
 
@@ -53,7 +55,7 @@ names its run:
 | LSB (ps) | 146.955 to 156.045 | 151.54 | 151.57 | 151.51 |
 | Bad pulses of the sweep | 0 | 0 | 0 | 0 |
 | INL of the 21-code transistor sweep (LSB) | 1 at tt | 0.308 | 0.141 | 0.346 |
-| DNL, codes 16 to 50 (LSB) | 0.5 | in run CI | | |
+| DNL, codes 16 to 50 (LSB) | 0.5 | 0.379 | 0.248 | 0.369 |
 | Lock from a discharged filter (us) | 2.0 | 1.16 | 1.41 | 1.08 |
 | Pump reference start-up (ns) | 100 | 6.4 | 8.9 | 5.0 |
 | Locked phase, ring against ref (ps), reported | | -143 | -161 | -149 |
@@ -62,8 +64,12 @@ names its run:
 | Dump follower phase margin (deg) | 45 | 86.4 | 86.5 | 86.4 |
 | Model INL, model against transistors, logic slack and routing | | not built yet | | |
 
-The DNL in the four mismatch samples, the analog power and the planted faults
-are in the run CI, and the design notes give them.
+| Row (run CI, extracted core) | Limit | Figure |
+|---|---|---|
+| DNL in four mismatch samples at tt (LSB) | 0.5 | 0.715, 0.672, 0.608, 0.401 |
+| Analog power at 1.2 V, 27 C (uW) | 400 | 325.4 |
+
+Run CI's figures of the rows in the first table are the same as run W's.
 
 "Not locked in its window" means that the bench found the loop outside the lock
 check in its measured window (a ring period more than 20 ps off 10 ns, or the
