@@ -37,14 +37,14 @@ names its run:
 - W: the whole `signoff run signoff/dator.toml` of commit "Table reference shift
   for the balanced pump" (extracted ring and bias), stopped after the rows below,
   before its mismatch samples, its power run and its faults had ended.
-- CI: the `.ci/run` of the landing commit on a clean clone, which ran every row
-  again with the stored starts, and the only run of the mismatch samples, the
-  power row and the planted faults on this circuit.
+- CI: the `.ci/run` on a clean clone of commit "Results of run W on the drawn
+  core, stored starts from it, and the open items", which ran every row again
+  from the stored starts, and the only run of the mismatch samples, the power row
+  and the planted faults on this circuit. It exited 0 in 65 minutes.
 - B2: the whole `signoff run signoff/core.toml` and the ring and bias sweep at
   tt and ss_cold of commit "Lengthen the itrack copy so that the pump gain on the
   drawn ring matches the schematic loop" (extracted ring and bias). The core run
   ended SIGNOFF PASS.
-
 - X: `make crossings` (ring and bias sweep and loop bench at the six crossed
   corners) on the files of run W's commit.
 
@@ -70,10 +70,6 @@ names its run:
 | Analog power at 1.2 V, 27 C (uW) | 400 | 325.4 |
 
 Run CI's figures of the rows in the first table are the same as run W's.
-
-"Not locked in its window" means that the bench found the loop outside the lock
-check in its measured window (a ring period more than 20 ps off 10 ns, or the
-phase more than 75 ps from its final value), so it printed no figure.
 
 | Drawn core alone (run B2, extracted) | tt | ss_cold | ff_hot |
 |---|---|---|---|
