@@ -12,8 +12,8 @@ rsupd supd vddd 1
 * The ring is released on the 17th rising edge. Benches that start locked shift every later
 * edge by ref_shift, so that the ring's first edges land at the locked phase: their coarse
 * run by the corner's table value, their measured run by what the coarse run found.
-* The table values are the coarse runs' shifts before the pump was balanced, less the
-* 190 to 250 ps by which balancing moved the locked phase.
+* The table values lie within about 75 ps of the shifts that the coarse runs found with
+* the balanced pump (650 to 780 ps).
 .param ref_shift_table = {vdd < 1.1 ? 0.78n : 0.72n}
 .param ref_shift = 0
 vref refsrc reflate pulse(0 {vdd} 2n 50p 50p 4.95n 10n 17)

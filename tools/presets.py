@@ -28,9 +28,10 @@ def collect(spec_folder):
     folders = [path for path in folders if path.parent.name.startswith("preset_") or (path / "start.json").exists()]
     if not folders:
         raise PresetError(f"no runs with a starting point under {spec_folder}")
+    label = label_of(spec_folder)
     starts = {}
     for folder in folders:
-        name = f"{label_of(spec_folder)}{folder.parent.name}/{folder.name}"
+        name = f"{label}{folder.parent.name}/{folder.name}"
         path = folder / "start.json"
         if not path.exists():
             raise PresetError(f"{name} left no start.json; see its command.log")
