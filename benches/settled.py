@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Benches that start locked."""
-import hashlib
 import json
 import os
 import pathlib
@@ -10,12 +9,14 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import ringbias  # noqa: E402
 from tools import benchpost, coarse, waveform  # noqa: E402
 
 BENCHES = ("sweep", "dnl", "toggle", "power")
 
-# Coarse run: the hold, then twelve frames of settling from the table preset
+# Coarse run: the hold, then twelve frames of settling from the searched preset
 COARSE_STOP_NS = 640
 RELEASE_NS = 162.0
 COARSE_RUNS = 3
@@ -29,52 +30,15 @@ wrdata coarse.txt v(xdut.xlpf.mid) v(xdut.vctrl) v(ref) v(xdut.b0)
 .endc
 """
 
-TABLE_PRESET = ".include $ROOT/benches/preset.spice"
+FILTER_PRESET = ".include $ROOT/benches/preset.spice"
 REF_SHIFT = ".param ref_shift = 0"
 
 # The benches drive en, oe and code through kit buffers
 KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 
 
-# Starting points of earlier coarse runs (make presets), by the fingerprint of their decks
-PRESETS = ROOT / "benches" / "presets.json"
-
-# Logic sources that the co-simulated image is built from
-LOGIC_SOURCES = ("rtl/lapctl.sv", "netlist/lapctl_cosim.sv")
-
-
 class RunError(RuntimeError):
     pass
-
-
-def fingerprint(text, header, netlist):
-    """Digest of a coarse deck and of everything that it reads, without comment lines and paths."""
-    digest = hashlib.sha256()
-    text = text.replace(str(header), "$HEADER").replace(str(netlist), "$NETLIST").replace(str(ROOT), "$ROOT")
-    parts = [text, pathlib.Path(header).read_text(), pathlib.Path(netlist).read_text(), KIT_CELLS.read_text()]
-    parts += [(ROOT / name).read_text() for name in LOGIC_SOURCES]
-    init = pathlib.Path(os.environ.get("SPICE_USERINIT_DIR", "/nonexistent"), ".spiceinit")
-    parts.append(init.read_text().replace(str(ROOT), "$ROOT") if init.exists() else "")
-    for part in parts:
-        lines = [line for line in part.splitlines() if not line.startswith("*")]
-        digest.update(hashlib.sha256("\n".join(lines).encode()).digest())
-    return digest.hexdigest()
-
-
-def stored_start(key, presets=PRESETS):
-    """Starting point that an earlier coarse run of the same deck left, or None."""
-    if not presets.exists():
-        return None
-    try:
-        table = json.loads(presets.read_text())
-        entry = table["starts"].get(key)
-    except (json.JSONDecodeError, KeyError, AttributeError) as error:
-        raise RunError(f"{presets.name} is not a table of starting points: {error}") from error
-    if entry is None:
-        return None
-    if not isinstance(entry, dict) or not isinstance(entry.get("start"), dict) or "ref_shift_ps" not in entry["start"]:
-        raise RunError(f"{presets.name}: the entry for this deck has no starting point")
-    return entry["start"]
 
 
 def inline(text):
@@ -147,36 +111,37 @@ def coarse_start(folder, coarse_deck, text, header, netlist, vdd):
             # A mismatch sample can lock far enough from the table voltage to need more than one run
             print(f"settled: {error}; running coarse run {count + 1} from its end", file=sys.stderr, flush=True)
             start = coarse.start_point(waves, RELEASE_NS * 1e-9, vdd, need_lock=False)
-        text = with_shift(compose(coarse_deck.replace(TABLE_PRESET, preset_line(start)), header, netlist),
+        text = with_shift(compose(coarse_deck.replace(FILTER_PRESET, preset_line(start)), header, netlist),
                           f"{start['ref_shift_ps']:.1f}e-12")
 
 
-def run(bench, folder, header, netlist, vdd, preset_only=False):
+def run(bench, folder, header, netlist, vdd, searched=None):
+    """Figures of one bench that starts locked.
+
+    searched is the vctrl of a 10 ns period of ring and bias alone, where the caller has
+    found it at the same corner and seed; otherwise the bench finds it first.
+    """
     deck = (ROOT / "benches" / f"{bench}.sp").read_text()
 
     # d_cosim takes the logic image by a short path
     image = folder / "lapctl.vvp"
     if not image.exists():
         image.symlink_to(ROOT / "build" / "lapctl.vvp")
-    if TABLE_PRESET not in deck:
-        raise RunError(f"benches/{bench}.sp does not include the table preset")
+    if deck.count(FILTER_PRESET) != 1:
+        raise RunError(f"benches/{bench}.sp does not include the filter preset once")
 
-    # coarse run from the table preset and reference shift, unless an earlier one of this deck is stored
+    # coarse run from the vctrl of a 10 ns period and the corner's reference shift
+    if searched is None:
+        searched, _, _ = ringbias.find_vctrl(folder, header, netlist, vdd, "coarse preset")
+    preset = f".param vsearch = {searched:.5f}\n{FILTER_PRESET}"
     coarse_deck = re.sub(r"\.control.*?\.endc\n", COARSE_CONTROL.format(stop=COARSE_STOP_NS), deck, flags=re.S)
+    coarse_deck = coarse_deck.replace(FILTER_PRESET, preset)
     text = with_shift(compose(coarse_deck, header, netlist), "{ref_shift_table}")
-    key = fingerprint(text, header, netlist)
-    stored = None if preset_only else stored_start(key)
-    if stored is not None:
-        print("settled: starting from the stored coarse run of this deck", file=sys.stderr, flush=True)
-        start = {**stored, "coarse_runs": 0}
-    else:
-        start = coarse_start(folder, coarse_deck, text, header, netlist, vdd)
-    (folder / "start.json").write_text(json.dumps({"key": key, "bench": bench, "start": start}, indent=1) + "\n")
-    if preset_only:
-        return start
+    start = {**coarse_start(folder, coarse_deck, text, header, netlist, vdd), "searched_vctrl_v": searched}
+    (folder / "start.json").write_text(json.dumps({"bench": bench, "start": start}, indent=1) + "\n")
 
     # measured run from the coarse run's filter voltages, with the reference aligned to the ring
-    text = with_shift(compose(deck.replace(TABLE_PRESET, preset_line(start)), header, netlist),
+    text = with_shift(compose(deck.replace(FILTER_PRESET, preset_line(start)), header, netlist),
                       f"{start['ref_shift_ps']:.1f}e-12")
     stop_ns = float(re.search(r"^tran \S+ (\S+)n uic", deck, re.M).group(1))
     simulate(folder, "measured", text, stop_ns, "waves.txt")
@@ -185,23 +150,14 @@ def run(bench, folder, header, netlist, vdd, preset_only=False):
 
 
 def main(argv):
-    preset_only = len(argv) == 3 and argv[1] == "preset"
-    if preset_only:
-        argv = argv[1:]
     if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: settled.py [preset] {{{','.join(BENCHES)}}}", file=sys.stderr)
+        print(f"usage: settled.py {{{','.join(BENCHES)}}}", file=sys.stderr)
         return 2
     try:
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"settled: signoff environment incomplete: {error}", file=sys.stderr)
-        return 1
-    try:
-        figures = run(argv[1], folder, header, netlist, vdd, preset_only)
-    except (RunError, benchpost.BenchError, waveform.WaveformError, ValueError, OSError) as error:
+        folder, header, netlist, vdd = ringbias.environment()
+        figures = run(argv[1], folder, header, netlist, vdd)
+    except (RunError, ringbias.SearchError, benchpost.BenchError, waveform.WaveformError, ValueError,
+            OSError) as error:
         print(f"settled: {argv[1]}: {error}", file=sys.stderr)
         return 1
     benchpost.print_figures(figures)

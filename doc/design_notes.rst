@@ -89,7 +89,41 @@ Lap controller
    register image answers 300 ps after a clock edge, and its outputs drive the
    blocks' own input stages with 100 ps edges. The enable sequencer runs on the
    reference and also drives ``pfd_hold``. Everything else is reset while
-   ``hold`` is high and runs on ``b0`` (clk0, rising) and its falling edge (clk33).
+   ``hold`` is high and runs on clk0 (rising) and its falling edge (clk33). clk0
+   comes from ``b0`` through a driver of two inverters in the pulser, so the
+   logic's clock tree does not load ``b0``. The top netlist puts the routed load
+   of that tree, 20 fF, on clk0.
+
+Logic flow
+   ``flow/run.sh`` runs the kit's stock ORFS flow on ``lapctl`` on one core
+   (``make flow``, and the command bench ``flow``), with the slow and fast
+   Liberty corners, a 5% derate, clk0 and the reference in one clock group with
+   clk0 0.15 ns ahead, the taps timed against clk0, and ``en`` and ``oe``
+   asynchronous. Every output must follow the clock edge that launches it within
+   1 ns, which needs a strong clock root (``sg13g2_buf_8``), no port buffers, and
+   free cell sizing. In run L1 the routed logic had 0.036 ns of setup slack at the
+   slow corner (0.603 ns fast), 0.117 ns of hold slack at the fast corner (0.279 ns
+   slow) and no routing violation, in 4.4 minutes on one core. The clock root and
+   its wire load clk0 with 19.3 to 19.6 fF.
+
+   Against the arm windows of the frame timing (17 stage delays, 2.576 ns) the
+   routed outputs leave these margins, with the close path delay of mux and pulser
+   (d_close) outside the timing run. ``arm_close`` comes at most 0.96 ns after its
+   clock at slow and at least 0.33 ns after it at fast, so it opens 1.62 ns plus
+   d_close before the earliest target and closes 2.91 ns less d_close after the
+   latest. ``arm_open`` is high 4.18 ns before the opening edge and falls 5.30 ns
+   after it. ``pol``, ``sel_hi`` and ``sel_lo`` settle 4.17 ns before the next
+   window and change at least 5.29 ns after the last one closes. ``force_low``
+   falls 4.09 ns before the next opening edge.
+
+   The timing run cannot see the race from the release of ``hold`` to the first
+   clk0 edge, because clk0 only starts once the release has passed through the
+   ring. At the slow corner the last clk0 register leaves reset 1.27 ns after the
+   reference edge and needs 0.28 ns of recovery before its clock, so the margin is
+   the ring's release delay less 0.46 ns (0.17 ns at fast). With a release delay of
+   about 0.48 ns at tt, about 0.02 ns is left. A register that misses its first
+   edge leaves reset one edge later, and every register counts or reloads from any
+   state, so the logic recovers within a frame. This is listed as open.
 
 Drawn core
 ----------
@@ -147,23 +181,30 @@ command bench, ``benches/settled.py``, that runs the bench's own deck in ngspice
 with the same models, seed and netlist for every step, so a mismatch sample draws
 the same devices in every run.
 
-1. The coarse run starts both filter capacitors at the corner's table voltage
-   (``benches/preset.spice``), moves every reference edge after the release by
-   the corner's table shift (``benches/fixture.spice``), and stops at 640 ns. It
-   must be locked over its last 120 ns. If it is not, a further coarse run starts
-   from the filter voltages at its end with the same shift, up to three runs in
-   all. A mismatch sample can lock 40 to 65 mV from the table voltage. A run
-   that is locked at its end but ran more than 30 ps a period off 10 ns over its
-   first periods started too far from its lock voltage for its early phase to
-   hold, so a further run starts from its locked voltages and shift too. If
-   the last run is not locked at its end, the last locked run gives the start.
-2. The measured run starts both capacitors at the coarse run's locked voltages,
-   plus what the coarse run lost before the release (the filter discharge is on
-   while ``en`` is low, 7 to 10 mV), less the kick of the first comparison. It
-   moves the reference edges after the release by the coarse run's shift plus
-   the phase error that the coarse run showed at its third ring edge, less the
-   drift that the coarse run's early frequency error built up by then, so the
-   ring runs at its locked phase from the first comparisons on.
+1. Ring and bias alone run at a fixed vctrl from a 40 ns hold
+   (``benches/ringbias.py``, the same runs as the core bench's), and a secant
+   search on frequency finds the vctrl of a 10 ns period within 20 ps, in two
+   to four runs. The 40 ns hold is needed because an 8 ns hold let three of four
+   mismatch samples start with three edges circulating.
+2. The coarse run starts both filter capacitors at that vctrl plus the corner's
+   offset (``benches/preset.spice``), moves every reference edge after the
+   release by the corner's table shift (``benches/fixture.spice``), and stops at
+   640 ns. The offset holds what the whole circuit adds to ring and bias alone
+   (its tap loads and pump) and what the filter discharge takes while ``en`` is
+   low, 7 to 10 mV. The coarse run must be locked over its last 120 ns. If it
+   is not, a further coarse run starts from the filter voltages at its end with
+   the same shift, up to three runs in all. A run that is locked at its end but
+   ran more than 30 ps a period off 10 ns over its first periods started too
+   far from its lock voltage for its early phase to hold, so a further run
+   starts from its locked voltages and shift too. If the last run is not locked
+   at its end, the last locked run gives the start.
+3. The measured run starts both capacitors at the coarse run's locked voltages,
+   plus what the coarse run lost before the release, less the kick of the first
+   comparison. It moves the reference edges after the release by the coarse
+   run's shift plus the phase error that the coarse run showed at its third
+   ring edge, less the drift that the coarse run's early frequency error built
+   up by then, so the ring runs at its locked phase from the first comparisons
+   on.
 
 The shift is needed because the ring's first tap-0 edge comes about 0.78 ns after
 the reference edge that releases it (logic clock-to-output, the hold path and one
@@ -175,31 +216,17 @@ bench) in the measured window before the loop took it out (run F). The kick is
 measured in the coarse run as the change, over the first reference period, of the
 voltage that C1 and C2 settle to, and is taken off the preset.
 
-Every step is deterministic, so the starting point depends only on the coarse
-deck and on what it reads. Each bench leaves its starting point in its run
-folder (``start.json``). ``make presets`` runs the coarse runs of all four decks at
-every corner, and of the DNL deck in the four mismatch samples
-(``benches/presets.toml``), and ``tools/presets.py`` stores their starting points in
-``benches/presets.json`` under a fingerprint of the composed coarse deck, the
-models and seed, the cell netlists, the kit's cells, the lap controller's sources
-and the ngspice start-up file, without comment lines and paths. A bench whose
-coarse deck has a stored entry skips its coarse runs and prints
-``coarse_runs = 0``. Any change to the circuit, the models or the deck changes the
-fingerprint, and the bench then runs its own coarse runs, which costs time but
-gives the same start. The table must be written again after each change to the
-circuit, by ``make presets`` or from the spec folders of a whole ``signoff run``
-(``python3 tools/presets.py build/signoff/dator/spec
-build/signoff/dator/faults/pulser_reset_foot_vdda/run/spec benches/presets.json``).
-The planted power fault changes the pulser, so its power run has a deck of its
-own, and ``make presets`` runs its coarse run in a patched copy of the tree so that
-the faults check skips it too.
+A bench starts only from the constants in its own files and from the runs that it
+makes at its own corner and seed, so a mismatch sample finds its own lock voltage.
+No result of an earlier run is read. Each bench leaves its starting point in its
+run folder (``start.json``) for the reader, and prints its figures
+(``searched_vctrl_v``, ``release_delay_ps``, ``locked_phase_ps``, ``ref_shift_ps``,
+``hold_drop_v``, ``kick_v``, ``early_drift_ps``, the filter voltages and
+``coarse_runs``) with its own.
 
 Every such bench fails if its last coarse run is not locked at its end, or if the
 loop is not locked over the measured window (every ring period within 10 ns ±
-20 ps, the phase within 75 ps of its final value). The starting point's figures
-(``release_delay_ps``, ``locked_phase_ps``, ``ref_shift_ps``, ``hold_drop_v``,
-``kick_v``, ``early_drift_ps``, the filter voltages and ``coarse_runs``) are printed
-with the bench's own.
+20 ps, the phase within 75 ps of its final value).
 
 Simulator settings
 ------------------
@@ -879,3 +906,22 @@ xschem netlisting
    ``set top_subckt 1`` leaves the ``.subckt`` line commented out in this xschem,
    and sub-schematics are found only beside the current directory. The Makefile
    runs xschem in ``xschem/`` with ``top_is_subckt`` set.
+
+Restart request missed by the reference synchroniser
+   With three edges in the ring, two wrong mode samples in a row last only one
+   ``clk0`` interval of about 3 ns, and the reference synchroniser saw the restart
+   request only when a reference edge fell inside it. With stage 0 held from 1
+   to 3 ns after tap 0 rose, and in 3 of 9 such disturbances of the model's ring,
+   the hold never restarted. The request now stays high until the restarted hold
+   clears it, and the ring is released 16 reference periods later, as after
+   ``en``. The logic bench's three-edge case holds stage 0 of the model's ring at
+   nine start times and lengths while locked and checks the restart, the cleared
+   request, the release, one edge and two pulse widths each time.
+
+Stored starting points
+   The benches that start locked read their starts from a table of earlier
+   coarse runs, keyed by a fingerprint of the deck. That is a cache of results
+   shared between runs, and its key missed the model files, so a changed model
+   kept a stale start. Each bench now finds its own start: ring and bias alone
+   for the vctrl of a 10 ns period, then its own coarse run (Benches that start
+   locked).

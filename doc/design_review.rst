@@ -273,3 +273,98 @@ A second review of the plan found one more case. It is kept here with its status
        exchanges the A-tap labels of stages 16 and 17, fails its LVS. Exchanging
        the A and B outputs of one stage is no fault at all, because both buffers
        are identical and share their input.
+
+The drawn core was reviewed once it had landed, from its netlists, benches, notes
+and sign-off configurations, with its ``.ci/run`` repeated on a clean clone and
+the DNL bench run again at tt with four simulator settings. R19, R22, R24 and R25
+are taken up after the model, because they change the ring's tap path and the
+DNL benches' settings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R19
+     - DNL alternates with the code's parity (0.379 LSB at tt) while the drawn
+       ring alone shows 0.129 LSB. The selected tap's A buffer drives about
+       20 fF more than an unselected one, so its rising output is slower than
+       its falling one, and its 0.24 µm NMOS has 22 mV of threshold sigma. On
+       top of the ring's own 0.075 to 0.098 LSB of step sigma this gives 0.61 to
+       0.72 LSB in three of four mismatch samples.
+     - serious
+     - Tap path rise and fall delays equal by construction at every corner (a
+       tap buffer whose first stage sees the same load selected or not,
+       polarity paths of identical stages, a replica that centres the stage's
+       threshold), and the devices that set a step sized for a step sigma of
+       at most 0.08 LSB.
+     - To come, after the model: the error split per block and corner, and the
+       dnl bench at every corner and in four samples. The row dnl_mismatch is
+       listed.
+   * - R20
+     - Code 64 closes on a rising A-tap edge of tap 31. A model whose ring run
+       loads every tap as unselected and whose mux run starts from an ideal
+       edge misses the selected buffer's extra delay (about 120 ps at tt) and
+       agrees with the transistors only to 0.8 LSB. b0 also misses the logic's
+       clock pins, because the co-simulation bridges load nothing.
+     - serious
+     - The model's blocks are cut at the ring nodes, and the mux, pulser and
+       open path are driven through a ring stage with its own buffers at the
+       corner's bias. b0 carries an estimated clock-pin and wire load in the
+       model's runs and in the whole circuit.
+     - The model bench (rows inl and agreement) at every corner.
+   * - R21
+     - A mux fault that swaps adjacent taps puts code 3's close before its
+       open, so the model bench fails without printing its INL, which the
+       sign-off does not count as a catch.
+     - serious
+     - The planted mux fault keeps every close inside its arm window (two
+       same-parity taps two apart in one group), and the mux's block runs
+       drive each tap from its own ring edge.
+     - The planted mux fault on the model bench at every corner (row inl).
+   * - R22
+     - The DNL bench measures adjacent codes up to 1.3 µs apart, and the lock
+       check allows each period 20 ps either way, so loop wander could enter
+       the figure. Correcting each width for its frame's period moved the DNL
+       by -0.05 to +0.02 LSB in run CI.
+     - minor
+     - The dnl bench prints the spread of its frame periods.
+     - To come with the DNL work.
+   * - R23
+     - The benches that start locked read their starting points from a table
+       of earlier runs stored by a fingerprint of the deck, a cache that the
+       project's rules forbid. The fingerprint missed the model files, so a
+       changed model kept a stale key.
+     - serious
+     - Each bench finds its own start from runs that it makes at its own
+       corner and seed: ring and bias alone for the vctrl of a 10 ns period,
+       then one coarse run of the whole circuit.
+     - Now: the table and its generator are gone. Every bench that starts
+       locked searches the vctrl of a 10 ns period, presets the filter from
+       it and runs its coarse run (design notes, Benches that start locked).
+       ``.ci/run`` on a clean clone, timed.
+   * - R24
+     - The four mismatch samples lock 21 to 25 mV either side of the nominal
+       vctrl, because the converter and its mirrors are small. At ss with
+       1.08 V and 125 C a three-sigma sample would lock near 0.54 V, outside
+       the pump's balanced range.
+     - serious
+     - The converter and its mirrors are sized for a lock-voltage sigma of at
+       most 15 mV, and the pump's balance is shown up to the highest lock
+       voltage plus three sigma.
+     - To come with the DNL work: the core bench in mismatch samples and the
+       crossings.
+   * - R25
+     - The simulator setting that keeps CI inside its time adds noise to every
+       DNL step: 0.058 LSB rms between ``xtrtol=7`` and the default trtol at tt,
+       with up to 0.1 LSB of a DNL figure the simulator's.
+     - serious
+     - The DNL benches run with settings whose per-step error against a
+       reltol=1e-4 reference is at most 0.02 LSB rms, chosen at tt and
+       ss_cold, and the other benches keep the faster setting only where their
+       figures move by less than a tenth of their margin.
+     - To come with the DNL work. ``xtrtol_check`` is listed.

@@ -17,10 +17,10 @@ xmux vdda vss
 + a32 a31 a30 a29 a28 a27 a26 a25 a24 a23 a22 a21 a20 a19 a18 a17 a16 a15 a14 a13 a12 a11 a10 a9 a8 a7 a6 a5 a4 a3 a2 a1 a0
 + sel_hi5 sel_hi4 sel_hi3 sel_hi2 sel_hi1 sel_hi0
 + sel_lo5 sel_lo4 sel_lo3 sel_lo2 sel_lo1 sel_lo0 mout mux
-xpulser vdda vss b0 mout arm_open arm_close pol force_low en pulse pulser
+xpulser vdda vss b0 mout arm_open arm_close pol force_low en pulse clk0 pulser
 
 * lap controller
-xlogic vddd vss ref b0 b11 b22 en oe code0 code1 code2 code3 code4 code5 code6
+xlogic vddd vss ref clk0 b11 b22 en oe code0 code1 code2 code3 code4 code5 code6
 + hold sel_hi0 sel_hi1 sel_hi2 sel_hi3 sel_hi4 sel_hi5 sel_lo0 sel_lo1 sel_lo2 sel_lo3 sel_lo4 sel_lo5
 + pol arm_open arm_close force_low frame pfd_hold lapctl
 
@@ -91,6 +91,10 @@ cwb29 b29 vss 4f
 cwb30 b30 vss 4f
 cwb31 b31 vss 4f
 cwb32 b32 vss 4f
+
+* lap controller clock root and its wire, as routed by the flow
+* The co-simulation bridges load nothing, so this stands for the routed logic.
+cclk0 clk0 vss 20f
 
 * bias rails along the stage row
 cwvbp vbp vdda 20f

@@ -583,3 +583,33 @@ N -340 1530 -220 1530 {lab=b0_buffered}
 C {sg13g2_pr/sg13_lv_nmos.sym} -360 1580 0 0 {name=MB0N2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -340 1610 2 0 {name=l296 lab=vss}
 C {lab_pin.sym} -340 1580 2 0 {name=l298 lab=vss}
+T {logic clock driver: the lap controller's clock tree hangs here, not on b0} -740 1760 0 0 0.3 0.3 {}
+C {lab_pin.sym} -700 1930 0 0 {name=l399 lab=b0}
+N -700 1930 -620 1930 {lab=b0}
+C {sg13g2_pr/sg13_lv_pmos.sym} -600 1880 0 0 {name=MCKP1 l=0.13u w=0.42u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -580 1850 2 0 {name=l400 lab=vdda}
+C {lab_pin.sym} -460 1930 2 0 {name=l401 lab=clk_inverted}
+C {lab_pin.sym} -580 1880 2 0 {name=l402 lab=vdda}
+T {as small as the open path's first gate} -640 2040 0 0 0.2 0.2 {}
+N -620 1880 -620 1930 {lab=b0}
+N -620 1930 -620 1980 {lab=b0}
+N -580 1910 -580 1930 {lab=clk_inverted}
+N -580 1930 -580 1950 {lab=clk_inverted}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 1980 0 0 {name=MCKN1 l=0.13u w=0.24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -580 2010 2 0 {name=l403 lab=vss}
+C {lab_pin.sym} -580 1980 2 0 {name=l404 lab=vss}
+N -580 1930 -460 1930 {lab=clk_inverted}
+N -460 1930 -380 1930 {lab=clk_inverted}
+C {sg13g2_pr/sg13_lv_pmos.sym} -360 1880 0 0 {name=MCKP2 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -340 1850 2 0 {name=l405 lab=vdda}
+C {opin.sym} -220 1930 0 0 {name=p11 lab=clk}
+C {lab_pin.sym} -340 1880 2 0 {name=l407 lab=vdda}
+T {drives the routed clock root and its wire, about 20 fF} -380 2090 0 0 0.2 0.2 {}
+N -380 1880 -380 1930 {lab=clk_inverted}
+N -380 1930 -380 1980 {lab=clk_inverted}
+N -340 1910 -340 1930 {lab=clk}
+N -340 1930 -340 1950 {lab=clk}
+N -340 1930 -220 1930 {lab=clk}
+C {sg13g2_pr/sg13_lv_nmos.sym} -360 1980 0 0 {name=MCKN2 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -340 2010 2 0 {name=l408 lab=vss}
+C {lab_pin.sym} -340 1980 2 0 {name=l409 lab=vss}

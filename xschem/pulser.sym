@@ -44,3 +44,6 @@ T {en} -95 74 0 0 0.15 0.15 {}
 B 5 117.5 -82.5 122.5 -77.5 {name=pulse dir=out}
 L 4 100 -80 120 -80 {}
 T {pulse} 95 -86 0 1 0.15 0.15 {}
+B 5 117.5 -62.5 122.5 -57.5 {name=clk dir=out}
+L 4 100 -60 120 -60 {}
+T {clk} 95 -66 0 1 0.15 0.15 {}

@@ -127,12 +127,9 @@ sweep of ring and bias at each corner, and `make crossings` runs it and the loop
 bench at the crossed corners. `python3 tools/plots.py RUN/spec doc/img` redraws the
 datasheet's plots from a sign-off run folder.
 
-The benches that start locked skip their coarse runs where `benches/presets.json`
-holds the starting point of the same deck. Write that table again after every
-change to the circuit, with `make presets` or from a whole run and its planted
-power fault (`python3 tools/presets.py build/signoff/dator/spec
-build/signoff/dator/faults/pulser_reset_foot_vdda/run/spec benches/presets.json`). A stale
-table costs time, not figures: the benches then run their own coarse runs.
+The benches that start locked find their own start at their own corner and seed:
+ring and bias alone for the vctrl of a 10 ns period, then a coarse run of the whole
+circuit from it, then the measured run. No bench reads a result of an earlier run.
 
 ## Repository
 
@@ -141,7 +138,7 @@ table costs time, not figures: the benches then run their own coarse runs.
 | xschem | leaf cells, one schematic and symbol each |
 | netlist | `dator.spice` above the leaves, the lap controller's co-simulation wrapper |
 | rtl | `lapctl.sv` |
-| benches | ngspice decks, the command benches, the bench fixture, the generated stimulus, the stored starting points and the crossed corners |
+| benches | ngspice decks, the command benches, the bench fixture, the generated stimulus and the crossed corners |
 | tools | measurement code that the benches call |
 | tests | unit tests, the logic bench, cases/, fixtures/, faults/ |
 | layout | the Magic script of the drawn core and its picture's generator |
