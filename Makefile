@@ -8,9 +8,9 @@ BUILD := build
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists logic logic-bench stimulus test sweep kvco crossings presets review-runs signoff check clean
+.PHONY: all netlists logic model model-widths logic-bench stimulus test sweep kvco crossings review-runs signoff check clean
 
-all: netlists logic
+all: netlists logic model
 
 netlists: $(NETLISTS)
 
@@ -29,26 +29,55 @@ $(BUILD)/lapctl.vvp: rtl/lapctl.sv netlist/lapctl_cosim.sv
 	@mkdir -p $(BUILD)
 	iverilog -g2012 -Wall -s lapctl_cosim -o $@ $^
 
-# self-checking lap controller bench, figures failures and unknown_outputs
+# real-number model around the lap controller, and its transfer sweep
+MODEL_SOURCES := rtl/lapctl.sv model/dator.sv
+MODEL_DIR ?= $(BUILD)/model
+
+model: $(BUILD)/model/sweep.vvp
+
+$(BUILD)/model/sweep.vvp: $(MODEL_SOURCES) model/sweep.sv
+	@mkdir -p $(BUILD)/model
+	iverilog -g2012 -Wall -s dator_sweep -o $@ $^
+
+# width against code from a parameter file, for the datasheet's curves
+model-widths:
+	@test -n "$(PARAMS)" || { echo "model-widths needs PARAMS=parameter file"; exit 1; }
+	$(PYTHON) tools/model.py $(PARAMS) --out $(MODEL_DIR)
+
+# self-checking lap controller bench around the model, figures failures and unknown_outputs
 LOGIC_DIR ?= $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR),$(BUILD)/logic)
+LOGIC_PARAMS ?= tests/cases/model_unequal.txt
 
 logic-bench:
 	@mkdir -p $(LOGIC_DIR)
-	iverilog -g2012 -Wall -s lapctl_tb -o $(LOGIC_DIR)/lapctl_tb.vvp rtl/lapctl.sv tests/logic/lapctl_tb.sv
-	vvp -n $(LOGIC_DIR)/lapctl_tb.vvp
+	iverilog -g2012 -Wall -s lapctl_tb -o $(LOGIC_DIR)/lapctl_tb.vvp $(MODEL_SOURCES) tests/logic/lapctl_tb.sv
+	vvp -n $(LOGIC_DIR)/lapctl_tb.vvp +params=$(LOGIC_PARAMS)
 
 stimulus:
 	$(PYTHON) benches/stimulus.py
+
+# lap controller through the stock ORFS flow on one core, and its figures
+# setup_slack_ns, hold_slack_ns and route_violations
+.PHONY: flow flow-bench
+
+FLOW_OUT ?= $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR),$(BUILD)/flow)
+
+flow:
+	flow/run.sh $(BUILD)/flow
+
+flow-bench:
+	@flow/run.sh $(FLOW_OUT) >&2
+	@$(PYTHON) tools/flowreport.py $(FLOW_OUT)
 
 test: all
 	$(PYTHON) -m pytest -q tests
 
 # typical transfer sweep, width against code
-sweep: all
+sweep: all layout
 	signoff sim signoff/dator.toml sweep --corner tt
 
 # vctrl sweep of ring and bias at each corner
-kvco: all
+kvco: all layout
 	for corner in $(CORNERS); do signoff sim signoff/dator.toml kvco --corner $$corner || exit 1; done
 
 # drawn core: LVS netlists without the wire estimates that the layout replaces,
@@ -84,36 +113,18 @@ core-png: layout
 CROSSINGS := ss_hot_low ss_cold_high ff_cold_low ff_hot_low tt_passive_wcs tt_passive_bcs
 CROSSINGS_OUT ?= $(BUILD)/crossings
 
-crossings: all
+crossings: all layout
 	for corner in $(CROSSINGS); do \
 		for bench in kvco loop; do \
 			signoff sim benches/crossings.toml $$bench --corner $$corner --out $(CROSSINGS_OUT)/$$bench-$$corner || exit 1; \
 		done; \
 	done
 
-# coarse runs of every bench that starts locked, stored so that CI can skip them
-PRESETS_OUT ?= $(BUILD)/presets
-
-# The planted power fault changes the pulser, so its power run gets a start of its own,
-# from a patched copy of the tree.
-POWER_FAULT := pulser_reset_foot_vdda
-FAULT_COPY := $(BUILD)/presets-copy
-
-presets: all layout
-	rm -rf $(FAULT_COPY) $(PRESETS_OUT) && mkdir -p $(FAULT_COPY)
-	tar -c --exclude=./build --exclude=./.git . | tar -x -C $(FAULT_COPY)
-	cd $(FAULT_COPY) && patch -s -p1 < tests/faults/$(POWER_FAULT).patch && $(MAKE) -s all layout
-	cd $(FAULT_COPY) && signoff sim benches/presets.toml preset_power --corner tt \
-		--out $(abspath $(PRESETS_OUT))/faults/$(POWER_FAULT) > $(abspath $(BUILD))/presets-fault.log 2>&1 & \
-	signoff sim benches/presets.toml preset_sweep preset_dnl preset_toggle preset_power \
-		--out $(PRESETS_OUT); status=$$?; wait $$! || exit 1; exit $$status
-	$(PYTHON) tools/presets.py $(PRESETS_OUT)/spec $(PRESETS_OUT)/faults/$(POWER_FAULT)/spec benches/presets.json
-
 # every configuration in signoff/, whole
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # transistor runs of the design review at tt: en falling mid-pulse, a 2 ns en pulse while locked
-review-runs: all
+review-runs: all layout
 	signoff sim signoff/dator.toml endrop --corner tt
 	signoff sim signoff/dator.toml enpulse --corner tt
 

@@ -68,6 +68,8 @@ module lapctl (
     assign pfd_hold = !pfd_released;
 
     // Mode check on clk0: a single edge reads tap 11 high and tap 22 low
+    // The request is kept until the hold clears it, because with three edges in the ring two wrong
+    // samples in a row can last a single clk0 interval, which the reference may never sample.
     logic [1:0] wrong_count;
     logic       wrong_mode;
 
@@ -79,7 +81,7 @@ module lapctl (
             restart_request <= 1'b0;
         end else begin
             wrong_count     <= wrong_mode ? ((wrong_count == 2'd2) ? 2'd2 : wrong_count + 2'd1) : 2'd0;
-            restart_request <= wrong_mode && (wrong_count != 2'd0);
+            restart_request <= restart_request || (wrong_mode && (wrong_count != 2'd0));
         end
     end
 
