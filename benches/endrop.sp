@@ -6,9 +6,7 @@ DATOR en falling while a pulse is open, code 100
 * gear integration against timestep failures
 .option method=gear
 
-* both filter capacitors preset near their locked voltage for this corner, from the vctrl of
-* a 10 ns period that the core bench found for ring and bias alone at each corner
-.param vsearch = {vdd < 1.1 ? 0.367 : (vdd > 1.3 ? 0.305 : 0.303)}
+* both filter capacitors preset near their locked voltage for this corner
 .include $ROOT/benches/preset.spice
 
 .control

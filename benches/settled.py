@@ -16,8 +16,8 @@ from tools import benchpost, coarse, waveform  # noqa: E402
 
 BENCHES = ("sweep", "dnl", "toggle", "power")
 
-# Coarse run: the hold, then twelve frames of settling from the searched preset
-COARSE_STOP_NS = 640
+# Coarse run: the hold, then seven frames of settling from the corner's preset
+COARSE_STOP_NS = 440
 RELEASE_NS = 162.0
 COARSE_RUNS = 3
 
@@ -115,12 +115,8 @@ def coarse_start(folder, coarse_deck, text, header, netlist, vdd):
                           f"{start['ref_shift_ps']:.1f}e-12")
 
 
-def run(bench, folder, header, netlist, vdd, searched=None):
-    """Figures of one bench that starts locked.
-
-    searched is the vctrl of a 10 ns period of ring and bias alone, where the caller has
-    found it at the same corner and seed; otherwise the bench finds it first.
-    """
+def run(bench, folder, header, netlist, vdd):
+    """Figures of one bench that starts locked."""
     deck = (ROOT / "benches" / f"{bench}.sp").read_text()
 
     # d_cosim takes the logic image by a short path
@@ -130,14 +126,10 @@ def run(bench, folder, header, netlist, vdd, searched=None):
     if deck.count(FILTER_PRESET) != 1:
         raise RunError(f"benches/{bench}.sp does not include the filter preset once")
 
-    # coarse run from the vctrl of a 10 ns period and the corner's reference shift
-    if searched is None:
-        searched, _, _ = ringbias.find_vctrl(folder, header, netlist, vdd, "coarse preset")
-    preset = f".param vsearch = {searched:.5f}\n{FILTER_PRESET}"
+    # coarse run from the corner's filter preset and reference shift
     coarse_deck = re.sub(r"\.control.*?\.endc\n", COARSE_CONTROL.format(stop=COARSE_STOP_NS), deck, flags=re.S)
-    coarse_deck = coarse_deck.replace(FILTER_PRESET, preset)
     text = with_shift(compose(coarse_deck, header, netlist), "{ref_shift_table}")
-    start = {**coarse_start(folder, coarse_deck, text, header, netlist, vdd), "searched_vctrl_v": searched}
+    start = coarse_start(folder, coarse_deck, text, header, netlist, vdd)
     (folder / "start.json").write_text(json.dumps({"bench": bench, "start": start}, indent=1) + "\n")
 
     # measured run from the coarse run's filter voltages, with the reference aligned to the ring

@@ -24,6 +24,9 @@ SETTLE_FRAMES = 2
 # Sweep codes of both parities, with both sides of each lap boundary
 SWEEP_CODES = [0, 9, 17, 25, 32, 33, 41, 50, 58, 65, 66, 74, 83, 91, 98, 99, 107, 115, 120, 124, 127]
 
+# Frames of code 64 after settling, for the model agreement
+AGREE_FRAMES = 2
+
 # Lock run length: the 2 us limit from en, then ten locked periods
 LOCK_STOP_NS = 2200.0
 
@@ -149,6 +152,11 @@ def main(argv):
     codes = [64] * (settle + 1 + 8)
     frames = len(codes)
     write_bench("power", codes, [1] * frames, frame_stop(frames), settle + 1, directory)
+
+    # agree: code 64, measured in the last two frames and the spare one
+    codes = [64] * (settle + 1 + AGREE_FRAMES)
+    frames = len(codes)
+    write_bench("agree", codes, [1] * frames, frame_stop(frames), settle + 1, directory)
 
     # en falling mid-pulse: code 100, en low 8 ns into the fourth frame
     codes = [100] * 6

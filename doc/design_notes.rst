@@ -181,24 +181,21 @@ command bench, ``benches/settled.py``, that runs the bench's own deck in ngspice
 with the same models, seed and netlist for every step, so a mismatch sample draws
 the same devices in every run.
 
-1. Ring and bias alone run at a fixed vctrl from a 40 ns hold
-   (``benches/ringbias.py``, the same runs as the core bench's), and a secant
-   search on frequency finds the vctrl of a 10 ns period within 20 ps, in two
-   to four runs. The 40 ns hold is needed because an 8 ns hold let three of four
-   mismatch samples start with three edges circulating.
-2. The coarse run starts both filter capacitors at that vctrl plus the corner's
-   offset (``benches/preset.spice``), moves every reference edge after the
-   release by the corner's table shift (``benches/fixture.spice``), and stops at
-   640 ns. The offset holds what the whole circuit adds to ring and bias alone
-   (its tap loads and pump) and what the filter discharge takes while ``en`` is
-   low, 7 to 10 mV. The coarse run must be locked over its last 120 ns. If it
-   is not, a further coarse run starts from the filter voltages at its end with
-   the same shift, up to three runs in all. A run that is locked at its end but
-   ran more than 30 ps a period off 10 ns over its first periods started too
-   far from its lock voltage for its early phase to hold, so a further run
-   starts from its locked voltages and shift too. If the last run is not locked
-   at its end, the last locked run gives the start.
-3. The measured run starts both capacitors at the coarse run's locked voltages,
+1. The coarse run starts both filter capacitors at the corner's table voltage
+   (``benches/preset.spice``), moves every reference edge after the release by
+   the corner's table shift (``benches/fixture.spice``), and stops at 440 ns.
+   The table voltage is the corner's lock voltage plus what the filter discharge
+   takes while ``en`` is low (8 to 9 mV), and the table shift is the corner's
+   aligned shift, both from the sweep bench's coarse runs (run S2), so at the
+   nominal corners the coarse run starts within 3 ps a period of 10 ns. It must
+   be locked over its last 120 ns. If it is not, a further coarse run starts from
+   the filter voltages at its end with the same shift, up to three runs in all.
+   A mismatch sample can lock 25 mV from the table voltage. A run that is locked
+   at its end but ran more than 30 ps a period off 10 ns over its first periods
+   started too far from its lock voltage for its early phase to hold, so a
+   further run starts from its locked voltages and shift too. If the last run is
+   not locked at its end, the last locked run gives the start.
+2. The measured run starts both capacitors at the coarse run's locked voltages,
    plus what the coarse run lost before the release, less the kick of the first
    comparison. It moves the reference edges after the release by the coarse
    run's shift plus the phase error that the coarse run showed at its third
@@ -220,7 +217,7 @@ A bench starts only from the constants in its own files and from the runs that i
 makes at its own corner and seed, so a mismatch sample finds its own lock voltage.
 No result of an earlier run is read. Each bench leaves its starting point in its
 run folder (``start.json``) for the reader, and prints its figures
-(``searched_vctrl_v``, ``release_delay_ps``, ``locked_phase_ps``, ``ref_shift_ps``,
+(``release_delay_ps``, ``locked_phase_ps``, ``ref_shift_ps``,
 ``hold_drop_v``, ``kick_v``, ``early_drift_ps``, the filter voltages and
 ``coarse_runs``) with its own.
 
@@ -922,6 +919,17 @@ Stored starting points
    The benches that start locked read their starts from a table of earlier
    coarse runs, keyed by a fingerprint of the deck. That is a cache of results
    shared between runs, and its key missed the model files, so a changed model
-   kept a stale start. Each bench now finds its own start: ring and bias alone
-   for the vctrl of a 10 ns period, then its own coarse run (Benches that start
-   locked).
+   kept a stale start. Each bench now finds its own start in its own coarse runs
+   (Benches that start locked).
+
+A ring-and-bias search for a mismatch sample's start
+   A search of ring and bias alone for the vctrl of a 10 ns period, at the bench's
+   own corner and seed, was tried as the coarse run's preset. At the nominal
+   corners it only reproduces a constant. In a mismatch sample it misleads,
+   because the kit draws each device's mismatch in the order of the deck, so ring
+   and bias alone are another sample than the whole circuit. For sample 1 at
+   ff_hot the search gave +24 mV against the nominal corner with ideal sinks for
+   the pump's reference and -10 mV with the pump itself, while the whole circuit
+   locked 24.5 mV low and needed three coarse runs (run V3). The benches start
+   from the corner's table voltage instead, and the search stays in the model
+   and core benches, which need ring and bias at a 10 ns period.

@@ -344,9 +344,10 @@ DNL benches' settings.
        corner and seed: ring and bias alone for the vctrl of a 10 ns period,
        then one coarse run of the whole circuit.
      - Now: the table and its generator are gone. Every bench that starts
-       locked searches the vctrl of a 10 ns period, presets the filter from
-       it and runs its coarse run (design notes, Benches that start locked).
-       ``.ci/run`` on a clean clone, timed.
+       locked runs its own coarse runs from the corner's table voltage and
+       shift (design notes, Benches that start locked). A ring-and-bias search
+       was tried for the mismatch samples and not adopted, because ring and
+       bias alone draw another sample. ``.ci/run`` on a clean clone, timed.
    * - R24
      - The four mismatch samples lock 21 to 25 mV either side of the nominal
        vctrl, because the converter and its mirrors are small. At ss with

@@ -185,6 +185,18 @@ def power_figures(waves, schedule, vdd):
     return {"analog_uw": power * 1e6}
 
 
+def agree_figures(waves, schedule, vdd):
+    widths = []
+    frames, _ = measured_pulses(waves, schedule, vdd)
+    for code, _, found in frames:
+        width = good_width(found)
+        if code != 64 or width is None:
+            raise BenchError(f"a measured frame has code {code} and {len(found)} pulses, not one full pulse at 64")
+        widths.append(width)
+    return {"transistor_width_64_ps": float(np.mean(widths)) * 1e12,
+            "transistor_width_64_spread_ps": (max(widths) - min(widths)) * 1e12}
+
+
 def lock_figures(waves, schedule, vdd):
     time, vctrl = waveform.need(waves, "time", "v(xdut.vctrl)")
     en_rises = edges(waves, "v(en_buf)", vdd)
@@ -253,6 +265,7 @@ BENCHES = {
     "dnl": dnl_figures,
     "toggle": toggle_figures,
     "power": power_figures,
+    "agree": agree_figures,
     "lock": lock_figures,
     "endrop": endrop_figures,
     "enpulse": enpulse_figures,

@@ -128,8 +128,9 @@ bench at the crossed corners. `python3 tools/plots.py RUN/spec doc/img` redraws 
 datasheet's plots from a sign-off run folder.
 
 The benches that start locked find their own start at their own corner and seed:
-ring and bias alone for the vctrl of a 10 ns period, then a coarse run of the whole
-circuit from it, then the measured run. No bench reads a result of an earlier run.
+a coarse run of the whole circuit from the corner's table voltage and reference
+shift in `benches/preset.spice` and `benches/fixture.spice`, then the measured run.
+No bench reads a result of an earlier run.
 
 ## Repository
 
