@@ -16,8 +16,12 @@ overrides=("$@")
 rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results" "$log"
 cd "$work"
 
+# Run the flow's steps one at a time. Under make check the outer make's jobserver
+# reaches this script through MAKEFLAGS, and the flow's steps then race each other.
+unset MAKEFLAGS MFLAGS MAKELEVEL
+
 orfs() {
-    make -f "$FLOW_HOME/Makefile" --no-print-directory \
+    make -j1 -f "$FLOW_HOME/Makefile" --no-print-directory \
         DESIGN_CONFIG="$root/flow/config.mk" FLOW_HOME="$FLOW_HOME" WORK_HOME="$work" \
         NUM_CORES=1 "${overrides[@]}" "$@" >>"$log" 2>&1
 }
