@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """DATOR model bench."""
+import concurrent.futures
 import os
 import pathlib
 import re
@@ -223,12 +224,22 @@ def run(folder, header, netlist, vdd):
     searched = children_seconds()
     figures["search_cpu_s"] = searched - start
 
-    # blocks at that vctrl
-    blocks = folder / "blocks"
-    blocks.mkdir(exist_ok=True)
-    first_open = edges[0] - period * ((edges[0] - ringbias.HOLD - SETTLE) // period)
-    stages, mean_period, paths, block_seconds = measure_blocks(blocks, header, netlist, vctrl, vdd, first_open, period)
-    figures["blocks_cpu_s"] = block_seconds
+    # Run the whole circuit at code 64 beside the blocks, because it needs nothing of
+    # theirs, and the planted mux fault runs this bench again after every row.
+    agree = folder / "agree"
+    agree.mkdir(exist_ok=True)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        whole = pool.submit(settled.run, "agree", agree, header, netlist, vdd)
+
+        # blocks at that vctrl
+        blocks = folder / "blocks"
+        blocks.mkdir(exist_ok=True)
+        first_open = edges[0] - period * ((edges[0] - ringbias.HOLD - SETTLE) // period)
+        stages, mean_period, paths, block_seconds = measure_blocks(blocks, header, netlist, vctrl, vdd,
+                                                                   first_open, period)
+        figures["blocks_cpu_s"] = block_seconds
+        transistors = whole.result()
+    figures["transistor_cpu_s"] = children_seconds() - searched - block_seconds
 
     # Scale the stage delays to the locked period, because the search stops within 20 ps
     # of it and the loop trims the rest through the same starving current.
@@ -256,13 +267,6 @@ def run(folder, header, netlist, vdd):
     figures["model_cpu_s"] = children_seconds() - modelled
     print(f"model: inl_lsb {result['inl_lsb']:.4f} at code {result['inl_code']}, "
           f"width at code {AGREE_CODE} {widths[AGREE_CODE]:.3f} ps", file=sys.stderr, flush=True)
-
-    # whole circuit at code 64, from its own coarse run
-    before = children_seconds()
-    agree = folder / "agree"
-    agree.mkdir(exist_ok=True)
-    transistors = settled.run("agree", agree, header, netlist, vdd)
-    figures["transistor_cpu_s"] = children_seconds() - before
 
     # model against transistors at code 64
     transistor = transistors["transistor_width_64_ps"]
