@@ -68,74 +68,145 @@ Pins
      - output
      - high during the first reference period of each frame
 
+Timing of a frame
+-----------------
+
+Times are from the frame's opening edge, the rising edge of tap 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time (ns)
+     - Event
+   * - -5
+     - ``arm_open`` rises (clk33)
+   * - 0
+     - the pulse opens on tap 0
+   * - 0.1 to 19.8
+     - the pulse closes on the selected edge, inside a one-period arm window
+   * - 25
+     - ``code`` is captured (clk33)
+   * - 30
+     - the select and polarity change, ``force_low`` rises (clk0)
+   * - 35
+     - ``force_low`` falls (clk33)
+
 Characteristics
 ---------------
 
-All figures are from transistor simulations of the drawn ring and replica bias,
-extracted from their layout, with the other blocks from their schematics, at the
-typical corner (tt, 1.2 V, 27 C) unless a column says otherwise. They come from
-run W, and the mismatch samples and power from run CI, which the README names
-with every corner. There is no model yet.
+Every figure below comes from run C, the whole ``.ci/run`` on a clean clone that
+the README names. The transistor figures come from the drawn ring and replica
+bias, extracted from their layout, with the other blocks from their schematics.
+The model figures come from the real-number model with the parameters that its
+bench measured on transistors at the same corner. The logic's figures come from
+the routed lap controller.
 
 .. list-table::
    :header-rows: 1
 
    * - Parameter
-     - Value
+     - Value at tt
+     - Limit
      - Condition
    * - LSB
-     - 151.54 ps (151.57 at ss_cold, 151.51 at ff_hot)
-     - least-squares slope over 21 codes from 0 to 127
+     - 151.57 ps (151.54 at ss_cold, 151.49 at ff_hot)
+     - 146.955 to 156.045 ps
+     - least-squares slope over 21 codes from 0 to 127, transistors
    * - Offset
-     - 235.5 ps (454.0 at ss_cold, 144.2 at ff_hot)
-     - intercept of the same fit, untrimmed
-   * - Endpoint INL
-     - 0.308 LSB
-     - the 21 codes of the sweep
+     - 217.9 ps (434.7 at ss_cold, 131.6 at ff_hot)
+     - reported
+     - intercept of the same fit, untrimmed, transistors
+   * - Endpoint INL, all codes
+     - 0.289 LSB (0.110 at ss_cold, 0.314 at ff_hot)
+     - 1 LSB
+     - the 128 codes of the model
+   * - Endpoint INL, sweep
+     - 0.353 LSB
+     - 1 LSB at tt
+     - the 21 codes of the sweep, transistors
+   * - Model against transistors
+     - 0.103 LSB (0.064 at ss_cold, 0.058 at ff_hot)
+     - 0.5 LSB
+     - width at code 64
    * - DNL
-     - 0.379 LSB (0.248 at ss_cold, 0.369 at ff_hot)
-     - codes 16 to 50, across the first lap boundary
+     - 0.362 LSB (0.174 at ss_cold, 0.371 at ff_hot)
+     - 0.5 LSB
+     - codes 16 to 50, across the first lap boundary, transistors
+   * - Odd-even term
+     - 0.282 LSB (0.087 at ss_cold, 0.314 at ff_hot)
+     - reported
+     - half the difference of the mean even and odd steps, model
+   * - Bad pulses
+     - 0 at every corner
+     - 0
+     - frames of the sweep without one full-swing pulse, transistors
    * - Lock time
-     - 1.16 µs (tt), 1.41 µs (ss_cold), 1.08 µs (ff_hot)
-     - from ``en`` rising, filter discharged
+     - 1.19 µs (1.38 at ss_cold, 1.08 at ff_hot)
+     - 2 µs
+     - from ``en`` rising, filter discharged, transistors
    * - Pump reference start-up
-     - 6.4 ns (tt), 8.9 ns (ss_cold), 5.0 ns (ff_hot)
-     - to 90% of the final current
+     - 6.4 ns (8.9 at ss_cold, 5.0 at ff_hot)
+     - 100 ns
+     - to 90% of the final current, transistors
    * - First pulse after ``oe`` toggles
-     - 0.155 LSB (0.192 at ss_cold, 0.054 at ff_hot)
-     - code 100, against the burst's last pulse
+     - 0.098 LSB (0.042 at ss_cold, 0.027 at ff_hot)
+     - 0.5 LSB
+     - code 100, against the burst's last pulse, transistors
    * - Analog power
-     - 325.4 µW
-     - locked, code 64, 1.2 V, 27 C
+     - 329.5 µW
+     - 400 µW
+     - locked, code 64, 1.2 V, 27 C, transistors
    * - Loop phase margin
      - 57.7 degrees (59.3 at ss_cold, 52.6 at ff_hot)
-     - loop bench, with the bias lag and the sampling delay
+     - 45 degrees
+     - block runs with the bias lag and the sampling delay
+   * - Dump follower phase margin
+     - 86.4 degrees (86.5 at ss_cold, 86.4 at ff_hot)
+     - 45 degrees
+     - the pump's follower opened
+   * - Logic setup and hold slack
+     - 0.036 and 0.117 ns
+     - 0 ns
+     - routed, slow and fast corners, 5% derate (run L1)
    * - Transistors
-     - 616 MOS
+     - 620 MOS
+     -
      - seven analog cells; the lap controller is logic
    * - Frame rate
      - 25 MS/s
+     -
      - 100 MHz reference, four periods a frame
 
-In mismatch the DNL row is not met. The four fixed-seed samples at tt show 0.715,
-0.672, 0.608 and 0.401 LSB (run CI), so three of them exceed the 0.5 LSB limit.
+In mismatch the DNL row is not met. Of the four fixed-seed samples at tt, samples
+3 and 4 were locked in their windows and show 0.629 LSB (code 27) and 0.353 LSB
+(code 29). Samples 1 and 2 ended their third coarse run locked but were not
+locked in their measured windows (a ring period 22.1 and 21.7 ps off 10 ns), so
+they gave no figure. The design notes list the work on this row.
 
 Curves
 ------
 
-The plots are drawn by ``tools/plots.py`` from the runs named in the README.
+The plots are drawn by ``tools/plots.py`` from the spec folder of run C.
+
+.. figure:: img/model.png
+
+   Pulse width and endpoint INL of every code from the model at each corner.
 
 .. figure:: img/transfer.png
 
-   Pulse width and endpoint INL against code at each corner (sweep bench, run CI,
-   extracted core).
+   Pulse width and endpoint INL of the 21 codes of the sweep bench at each corner
+   (transistors, extracted core).
 
 .. figure:: img/dnl.png
 
-   DNL over codes 16 to 50 at each corner and in the mismatch samples that locked (dnl bench, run CI,
-   extracted core).
+   DNL over codes 16 to 50 at each corner and in the four mismatch samples (dnl
+   bench, transistors, extracted core).
 
 .. figure:: img/lock.png
 
-   Control voltage while the loop locks from a discharged filter at tt, ``en``
-   rising at 0.1 µs (lock bench, run CI, extracted core).
+   Control voltage while the loop locks from a discharged filter at each corner,
+   ``en`` rising at 0.1 µs (lock bench, transistors, extracted core).
+
+.. figure:: img/core.png
+
+   The drawn ring and replica bias (``make core-png``).

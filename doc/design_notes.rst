@@ -3,9 +3,11 @@ Design notes
 
 These notes explain how the circuit works, what it costs to simulate, and which
 design failures were met on the way, each with its cause and fix. Figures name the
-run that made them. The whole-circuit figures come from the schematic, with an
-estimated 3 fF of wire on every ring node. The ring and its replica bias are also
-drawn, and their extracted netlist is judged on its own by ``signoff/core.toml``.
+run that made them. The whole-circuit figures come from the drawn ring and replica
+bias, extracted from their layout, with the other blocks from their schematics.
+The extracted core is also judged on its own by ``signoff/core.toml``. Runs named
+before the drawn core used the schematic ring with an estimated 3 fF of wire on
+every ring node.
 
 Circuit
 -------
@@ -103,7 +105,8 @@ Logic flow
    1 ns, which needs a strong clock root (``sg13g2_buf_8``), no port buffers, and
    free cell sizing. In run L1 the routed logic had 0.036 ns of setup slack at the
    slow corner (0.603 ns fast), 0.117 ns of hold slack at the fast corner (0.279 ns
-   slow) and no routing violation, in 4.4 minutes on one core. The clock root and
+   slow) and no routing violation, in 4.4 minutes on one core, and run L2 gave the
+   same figures under a parallel make. The clock root and
    its wire load clk0 with 19.3 to 19.6 fF.
 
    Against the arm windows of the frame timing (17 stage delays, 2.576 ns) the
@@ -171,6 +174,106 @@ schematic, run by hand). The replica bias is therefore centred on the drawn ring
 (Replica bias), and ``signoff/dator.toml`` gives ring and bias their layouts, so
 every whole-circuit bench, ``make kvco`` and ``make crossings`` simulate the
 extracted ring and bias.
+
+Model
+-----
+
+``model/dator.sv`` is a real-number model of the analog part around the RTL
+``lapctl``. Its ring is 33 inverting stages, each with its own delay for a rising
+and for a falling tap, started by ``hold`` as the circuit's ring is. The mux
+follows ``sel_hi`` and ``sel_lo``, and the pulser opens on ``b0`` while
+``arm_open`` is high and closes on the selected tap's edge of the polarity that
+``pol`` selects, each after its own path delay. The width of code c is
+
+   W(c) = d(1) + ... + d(c) + d_close(c mod 33, direction) - d_open
+
+where the stage delays d(i) are walked from stage 0's opening edge and alternate
+between rising and falling taps. ``tools/model.py`` reads the parameter file,
+gives this table, runs the model for all 128 codes in Icarus and checks that the
+two agree within 0.05 ps.
+
+The model bench (``benches/model.py``) measures the parameters at its own corner
+and seed. Ring and bias alone find the vctrl of a 10 ns period. A block run at
+that vctrl then runs the drawn ring with the mux, the pulser and the PFD's input
+as they load it in the circuit, with the top netlist's wire loads, and selects one
+tap a period, so that each tap is driven from its own ring edge. It closes the
+pulse on the tap's edge in the first half of the period and times the tap's other
+edge at the mux output, to which the pulser's part for that direction (1 to 2 ps
+of spread over the taps) is added. Tap 0 closes on its falling edge, because its
+rising edge is the opening edge itself. The stage delays are scaled to 10 ns,
+which the loop trims them to. The model then prints ``inl_lsb`` over all 128
+codes, and a whole-circuit run at code 64 from its own coarse run, run beside
+the block run, gives ``agreement_lsb``. The bench also prints the terms of the step to code 33 and the
+odd-even term.
+
+Run C gave these figures (model, from block runs on the extracted core, and the
+code-64 width of the whole circuit).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - INL, all 128 codes (LSB)
+     - 0.289
+     - 0.110
+     - 0.314
+   * - width at code 64, model and transistors (ps)
+     - 9949.2, 9933.5
+     - 10145.3, 10135.5
+     - 9859.4, 9850.6
+   * - agreement (LSB)
+     - 0.103
+     - 0.064
+     - 0.058
+   * - LSB and offset of the model (ps)
+     - 151.51, 231.6
+     - 151.51, 444.3
+     - 151.51, 139.9
+   * - odd-even term (LSB)
+     - 0.282
+     - 0.087
+     - 0.314
+   * - step from code 32 to 33, DNL (LSB)
+     - -0.282
+     - -0.051
+     - -0.326
+   * - of which stage rise against fall
+     - -0.008
+     - +0.017
+     - -0.071
+   * - of which stage 0 link
+     - +0.022
+     - +0.026
+     - +0.018
+   * - of which close path rise against fall
+     - -0.273
+     - -0.096
+     - -0.245
+   * - of which tap 0 against tap 32
+     - -0.024
+     - +0.001
+     - -0.027
+   * - selected A buffer, rising and falling tap (ps)
+     - 270.9, 250.4
+     - 307.3, 340.6
+     - 238.5, 208.3
+
+Nearly all of the odd-even term is the close path's rise and fall difference: at
+tt the tap path to the mux output rises in about 590 ps and falls in about 553
+ps, and about 20 ps of that difference is the selected A buffer. This is the term
+that R19 of the design review names, and it is taken up with the DNL in
+mismatch. The model leaves out the vctrl ripple and the mismatch terms of the
+error budget, because its block run holds vctrl fixed at one seed. Its logic
+clock is ``b0`` plus the B buffer's delay, while the circuit's clk0 follows the
+pulser's clock driver about 200 ps later, which moves the arm windows but no
+width.
+
+The planted mux fault exchanges the inputs of slots 1 and 3 of mux group 1 (taps
+7 and 9). Every close stays inside its arm window, and codes 7, 9, 40, 42, 73, 75,
+106 and 108 move by 2 LSB, so the model's INL rises to 2.273 LSB at tt.
 
 Benches that start locked
 -------------------------
@@ -277,12 +380,12 @@ The benches add nine kit buffers (36 transistors) on ``en``, ``oe`` and ``code``
 Simulation cost
 ---------------
 
-The CPU time of each run was sampled from ``ps`` every 15 seconds during the whole
-``signoff run`` G (see the README), with up to eight ngspice runs sharing the eight
-cores, so it is rounded down to the last sample. A bench that starts locked costs
-its coarse runs of 640 ns each, unless its start is stored, and its measured run.
-The whole circuit costs about 12 CPU minutes per simulated microsecond with
-``xtrtol=7``.
+The CPU time of each run was sampled from ``ps`` every 15 seconds during run C
+(the README names it), with up to sixteen runs sharing the eight cores, so it is
+rounded down to the last sample. The sampling began 20 minutes into the run, so
+the first coarse runs and searches are given from the later ones of the same
+length. Every bench that starts locked costs its coarse runs of 440 ns, about
+6 CPU minutes each, and its measured run.
 
 .. list-table::
    :header-rows: 1
@@ -292,91 +395,73 @@ The whole circuit costs about 12 CPU minutes per simulated microsecond with
      - CPU minutes, tt
      - ss_cold
      - ff_hot
-     - Plan's line
    * - sweep, coarse and measured
-     - 0.64 + 1.17 µs
-     - 7.2 + 13.9
-     - 6.7 + 13.5
-     - 7.0 + 14.1
-     - 13
-   * - dnl, coarse and measured
-     - 0.64 + 1.73 µs
-     - 7.0 + 20.2
-     - 6.7 + 18.8
-     - 7.2 + 21.0
-     - 14
+     - 0.44 + 1.17 µs
+     - 6 + 19.3
+     - 6 + 18.6
+     - 6 + 19.8
+   * - dnl, coarse runs and measured
+     - 2 × 0.44 + 1.73 µs at tt, 0.44 + 1.73 µs elsewhere
+     - 13.4 + 27.7
+     - 6 + 27.3
+     - 6 + 29.6
    * - dnl, mismatch samples 1 to 4
-     - 1 to 3 coarse runs + 1.73 µs
-     - 27.2, 27.5, 41.2, 34.5
-     -
+     - 3 × 0.44 + 1.73 µs each
+     - about 19 + 27.5 to 27.8 each
      -
      -
    * - lock
      - 2.2 µs
-     - 25.5
-     - 25.0
-     - 27.4
-     - 12
+     - 34.7
+     - 32.8
+     - 35.5
    * - toggle, coarse and measured
-     - 0.64 + 0.81 µs
-     - 7.0 + 9.3
-     - 6.8 + 8.7
-     - 7.5 + 9.3
-     - 6
+     - 0.44 + 0.81 µs
+     - 6.1 + 12.2
+     - 5.7 + 11.7
+     - 6.1 + 12.9
    * - power, coarse and measured
-     - 0.64 + 0.65 µs
-     - 7.2 + 6.9
+     - 0.44 + 0.65 µs
+     - 6.0 + 9.4
      -
      -
-     - 5
+   * - model: search, blocks, code 64 coarse and measured
+     - 0.09, 0.39, 0.44 and 0.41 µs
+     - 1.4 + 14.7 + 6.2 + 5.6
+     - 1.5 + 13.7 + 6.0 + 5.4
+     - 1.4 + 15.2 + 6.5 + 5.6
    * - loop
      - block runs
-     - 2.9
-     - 2.1
-     - 2.3
-     - 3
+     - 3.2
+     - 6.0
+     - 5.2
+   * - flow (one core, run L1)
+     - lap controller
+     - 4.4
+     -
+     -
 
-The whole configuration took about 425 CPU minutes of ngspice. Its rows took 63
-minutes on eight cores with nothing else running, and its faults 18 minutes more,
-while another run shared the machine. Its coarse runs alone took about 120 CPU
-minutes, and with the starts stored in
-``benches/presets.json`` a run of the same circuit skips all of them but the
-planted power fault's, whose changed pulser changes the fingerprint.
+The whole ``.ci/run`` of run C took 114 minutes on eight cores on a clean
+clone with nothing else on the machine (exit 1 at the flow rows, Design failures,
+Flow steps raced under make check). Its rows took 85 minutes and its faults 29,
+because the planted mux fault runs the model bench again at every corner, 27 to
+29 CPU minutes each in one chain. The whole-circuit runs took about 750 CPU
+minutes. The model bench now runs its code-64 whole-circuit run beside its block
+run, since neither needs the other, which shortens its chain to the longer of the
+two, about 15 CPU minutes (run M4, ``signoff sim`` of the model bench at tt: 16 minutes, with the same
+INL and agreement as run C). That should bring the faults to about 17
+minutes, but no whole ``.ci/run`` has been timed with it. The time is over the 90
+minutes planned and far over the specification's 30-minute aim, and stays listed.
 
-The whole ``.ci/run`` on a clean clone of commit "Results of run G, the stored
-starts it left, and the open items after it" took 61 minutes (3674 s) on eight
-cores, with one other ngspice run on the machine for its first 15 minutes. Every
-bench that starts locked found its stored start, and the whole-circuit rows took
-311 CPU minutes and 48 minutes. The drawn core's configuration ran beside them.
-The time is still over the 40 minutes planned. Three attempts cut it: ``xtrtol=7``
-(about half of every run), the stored starts (about 120 CPU minutes), and the two
-configurations side by side (about 4 minutes). What is left is the order of the
-runs: the lock bench, 25 to 27 CPU minutes a corner, started about 20 minutes in,
-and the planted power fault's own coarse and measured runs, 12 minutes, follow
-the rows.
-
-Two more attempts. The stored table now holds the planted power fault's start
-too, so the faults check runs only its measured run, and ``make signoff`` runs
-twice as many runs as there are cores, so that the three lock runs, which come
-late in the rows' order and take longest, start with the first ones. A cap on the time step
-(``tran 50p STOP 0 200p`` in place of the default 50 ps) cut a 300 ns power run at
-tt from 147 to 112 CPU seconds, where the ring is held for more than half the run,
-but a whole DNL measured run at tt only from 1346 to 1283 CPU seconds (5%), so it
-was not adopted. ngspice's own accounting of that power run gives 130 of its 145
-seconds to loading the devices (22050 iterations of about 640 PSP transistors),
-so the cost follows the transistor count and the simulated time, and the rows
-need about 300 CPU minutes, 38 minutes on eight cores even if perfectly packed.
-
-The drawn core's extracted wiring adds about 25% to every whole-circuit run. The
-whole ``.ci/run`` on a clean clone of commit "Results of run W on the drawn core,
-stored starts from it, and the open items" (run CI) took 65 minutes (3891 s) on
-eight cores, while other runs shared the machine for parts of it. Every bench and
-the planted power fault found their stored starts. The measured runs took 17 CPU
-minutes for a sweep, 24 to 26 for a DNL run at a corner or in a mismatch sample,
-30 to 32 for a lock run, 11 for a toggle run and 8.5 for the power run, 378 CPU
-minutes in all (sampled from ``ps`` every 15 seconds). The rows took 56 minutes and
-the faults 8. At 47 minutes of perfectly packed rows, 40 minutes is out of reach
-with these benches on eight cores, and the time stays listed.
+Earlier attempts cut the time: ``xtrtol=7`` (about half of every run), stored
+starts (about 120 CPU minutes, withdrawn because they are a cache), the two
+configurations side by side (about 4 minutes), two runs a core so that the lock
+runs start early, and a 200 ps step cap, which saved only 5% on a DNL run and was
+not adopted. The coarse runs were cut from 640 to 440 ns, which needs a
+second coarse run at tt in the DNL bench and three in every mismatch sample. Its
+block run at a 20 ps step is the largest part of the model bench: a 50 ps step
+moved the block run's ring period by 27 ps, and it has not been compared on the
+model's figures yet.
 
 Every transistor bench exceeds its line of the plan's CPU table, which assumed the
 speed of a plain ring.
@@ -645,6 +730,13 @@ Benches that start locked, in mismatch (row dnl_mismatch)
    it at steps inside a lap, not at the lap boundary, which points at stage and
    tap-buffer mismatch. Splitting it by block, and larger starving devices and
    tap buffers, are the next attempts.
+   Attempt 5 (run C): no stored starts, and 440 ns coarse runs from the corner's
+   table. Every sample needed three coarse runs. Samples 3 and 4 are locked in
+   their windows with 0.629 LSB (code 27) and 0.353 LSB (code 29). Samples 1 and
+   2 ended their third coarse run locked but were not locked in their measured
+   windows, with a ring period 22.1 and 21.7 ps off 10 ns, so they gave no
+   figure. The model (run C) puts an odd-even term of 0.282 LSB at tt into the
+   close path alone, so the tap path's rise and fall difference comes first.
 
 The extracted core in the whole circuit (done)
    Attempt 1 (run K): the whole-circuit benches kept the schematic ring with its
@@ -933,3 +1025,19 @@ A ring-and-bias search for a mismatch sample's start
    locked 24.5 mV low and needed three coarse runs (run V3). The benches start
    from the corner's table voltage instead, and the search stays in the model
    and core benches, which need ring and bias at a 10 ns period.
+
+Flow steps raced under make check
+   Under ``make check`` the outer make passes its jobserver to every recipe, and
+   the lap controller's flow then ran its ORFS steps in parallel and stopped at the
+   floorplan ("No rule to make target 2_1_floorplan.sdc", run C), so the flow rows
+   were not measured. ``flow/run.sh`` now clears the outer make's flags and runs
+   the steps one at a time, and ``make -j2 -s flow-bench`` gave the routed figures
+   of run L1 again (run L2).
+
+Logic clock on b0
+   With the lap controller's routed clock root (about 20 fF with its wire) on
+   ``b0``, the opening edge came about 150 ps later, the offset at ff_hot fell to
+   25 ps, and code 0 no longer gave a full-swing pulse at any corner (sweep, one bad
+   pulse at tt, ss_cold and ff_hot). The pulser now drives the logic's clock from
+   ``b0`` through two inverters of its own, so ``b0`` sees one small gate, and the
+   sweep has no bad pulse again (run S2, then run C).

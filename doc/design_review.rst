@@ -77,8 +77,13 @@ come.
        that any low en clears, and taps 11 and 22 are checked on clk0 against
        the single-edge pattern, restarting the hold after two wrong samples.
      - Now: the logic bench applies three 1 ns low pulses on ``en`` and checks that
-       the hold lasts 16 periods after the last one, and forces a three-edge tap
-       pattern and checks that the hold restarts. ``make review-runs`` applies a
+       the hold lasts 16 periods after the last one, and holds stage 0 of the
+       model's ring while locked at nine start times and lengths, which leaves
+       three edges circulating, and checks the restart, the release and the
+       widths that follow. That case found the restart request too short for
+       the reference synchroniser, and the request now waits for the hold
+       (design notes). Three-edge states with two gaps of 0.75 ns or less are
+       still not caught, and are listed. ``make review-runs`` applies a
        2 ns ``en`` pulse while locked on transistors. The hold was asserted again
        and released 158 ns later, and the ring came back with a single edge: a
        9.98 ns period and a 9986 ps code-64 pulse (enpulse at tt).
@@ -316,7 +321,13 @@ DNL benches' settings.
        open path are driven through a ring stage with its own buffers at the
        corner's bias. b0 carries an estimated clock-pin and wire load in the
        model's runs and in the whole circuit.
-     - The model bench (rows inl and agreement) at every corner.
+     - Now: the model bench cuts its blocks at the ring nodes and runs the
+       drawn ring with the mux, pulser and PFD input as they load it. The
+       selected A buffer takes 270.9 ps for a rising tap and 250.4 ps for a
+       falling one at tt, and the model agrees with the whole circuit at code
+       64 within 0.103, 0.064 and 0.058 LSB at tt, ss_cold and ff_hot (run C,
+       row agreement). The logic's clock now has a driver of its own in the
+       pulser, and the top netlist puts its routed 20 fF there (run L1).
    * - R21
      - A mux fault that swaps adjacent taps puts code 3's close before its
        open, so the model bench fails without printing its INL, which the
@@ -325,7 +336,9 @@ DNL benches' settings.
      - The planted mux fault keeps every close inside its arm window (two
        same-parity taps two apart in one group), and the mux's block runs
        drive each tap from its own ring edge.
-     - The planted mux fault on the model bench at every corner (row inl).
+     - Now: the planted mux fault exchanges taps 7 and 9 of one group, and the
+       model's INL rises to 2.273 LSB at tt against 0.289 LSB without it
+       (run C, row inl).
    * - R22
      - The DNL bench measures adjacent codes up to 1.3 µs apart, and the lock
        check allows each period 20 ps either way, so loop wander could enter

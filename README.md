@@ -16,7 +16,8 @@ ref ─► pfd ─► cp ─► lpf ─ vctrl ─► bias ─ vbp, vbn ─► ri
  │      ▲                                              │ A and B tap buffers
  │      └──────────── b0 (tap 0) ◄─────────────────────┤
  │                                                     └ a[32:0] ─► mux ─► pulser ─► pulse (20 fF)
- └► lapctl (ref, clk0 = b0, b11, b22) ◄─ code, oe, en
+ │                                                                    b0 ─► pulser ─► clk0
+ └► lapctl (ref, clk0, b11, b22) ◄─ code, oe, en
         hold, pfd_hold, sel_hi, sel_lo, pol, arm_open, arm_close, force_low, frame
 ```
 
@@ -25,68 +26,87 @@ until 16 reference periods after `en` rises, releases the PFD half a reference
 period before the ring, counts ring periods, captures the
 code at 25 ns of each frame, sets the mux select and the closing polarity at
 30 ns, and arms the closing edge detector for the one ring period that holds the
-wanted edge.
+wanted edge. Its clock, clk0, comes from `b0` through a driver in the pulser, so
+that the logic's clock tree does not load `b0`.
+
+The real-number model (`model/dator.sv`) runs the same `lapctl` around a ring,
+mux and pulser whose delays come from block simulations at each corner. It gives
+the width of every code, and the model bench compares it with the whole circuit
+at code 64.
 
 ## Results
 
-The whole-circuit figures come from the drawn ring and replica bias, extracted
-from their layout, with the pump, PFD, filter, mux and pulser from their
-schematics. No figure comes from a model, which is not built yet. Each figure
-names its run:
+The transistor figures come from the drawn ring and replica bias, extracted from
+their layout, with the pump, PFD, filter, mux and pulser from their schematics.
+The model figures come from the real-number model with the parameters that its
+bench measured on transistors at the same corner. Each figure names its run:
 
-- W: the whole `signoff run signoff/dator.toml` of commit "Table reference shift
-  for the balanced pump" (extracted ring and bias), stopped after the rows below,
-  before its mismatch samples, its power run and its faults had ended.
-- CI: the `.ci/run` on a clean clone of commit "Results of run W on the drawn
-  core, stored starts from it, and the open items", which ran every row again
-  from the stored starts, and the only run of the mismatch samples, the power row
-  and the planted faults on this circuit. It exited 0 in 65 minutes.
+- C: the whole `.ci/run` on a clean clone of commit "Model bench from block runs
+  on transistors with code 64 on the whole circuit, the planted mux fault, and
+  coarse runs from the corner's table", with nothing else on the machine. It ran
+  every row and fault, but exited 1 because the lap controller's flow failed
+  under `make check` (the outer make's jobserver raced the flow's steps), so the
+  three flow rows were not measured there. The flow script now runs its steps one
+  at a time.
+- L1: `signoff sim signoff/dator.toml flow` on the files of run C's commit, and
+  L2: `make -j2 -s flow-bench` of commit "Run the flow's steps one at a time, so
+  that the outer make's jobserver cannot race them", which gave the same flow
+  figures under a parallel make.
+- M4: `signoff sim signoff/dator.toml model --corner tt` of the final commit,
+  whose model bench runs its block run and its code-64 run side by side. It gave
+  run C's INL and agreement at tt exactly, in 16 minutes instead of about 28.
 - B2: the whole `signoff run signoff/core.toml` and the ring and bias sweep at
   tt and ss_cold of commit "Lengthen the itrack copy so that the pump gain on the
-  drawn ring matches the schematic loop" (extracted ring and bias). The core run
-  ended SIGNOFF PASS.
+  drawn ring matches the schematic loop" (extracted ring and bias). Run C's
+  `core.toml` ended SIGNOFF PASS on the same core.
 - X: `make crossings` (ring and bias sweep and loop bench at the six crossed
-  corners) on the files of run W's commit.
+  corners) on the drawn core of commit "Table reference shift for the balanced
+  pump".
 
 `signoff/pending` lists every row that is not met, with its reason.
 
-| Row (run W, extracted core) | Limit | tt | ss_cold | ff_hot |
+| Row (run C) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| LSB (ps) | 146.955 to 156.045 | 151.54 | 151.57 | 151.51 |
-| Bad pulses of the sweep | 0 | 0 | 0 | 0 |
-| INL of the 21-code transistor sweep (LSB) | 1 at tt | 0.308 | 0.141 | 0.346 |
-| DNL, codes 16 to 50 (LSB) | 0.5 | 0.379 | 0.248 | 0.369 |
-| Lock from a discharged filter (us) | 2.0 | 1.16 | 1.41 | 1.08 |
-| Pump reference start-up (ns) | 100 | 6.4 | 8.9 | 5.0 |
-| Locked phase, ring against ref (ps), reported | | -143 | -161 | -149 |
-| First pulse after oe toggles (LSB) | 0.5 | 0.155 | 0.192 | 0.054 |
-| Loop phase margin (deg) | 45 | 57.7 | 59.3 | 52.6 |
-| Dump follower phase margin (deg) | 45 | 86.4 | 86.5 | 86.4 |
-| Model INL, model against transistors, logic slack and routing | | not built yet | | |
+| LSB (ps), transistors | 146.955 to 156.045 | 151.57 | 151.54 | 151.49 |
+| Offset (ps), transistors, reported | | 217.9 | 434.7 | 131.6 |
+| Bad pulses of the sweep, transistors | 0 | 0 | 0 | 0 |
+| INL of the 21-code sweep (LSB), transistors | 1 at tt | 0.353 | 0.143 | 0.387 |
+| INL of all 128 codes (LSB), model | 1 | 0.289 | 0.110 | 0.314 |
+| Model against transistors at code 64 (LSB) | 0.5 | 0.103 | 0.064 | 0.058 |
+| DNL, codes 16 to 50 (LSB), transistors | 0.5 | 0.362 | 0.174 | 0.371 |
+| Lock from a discharged filter (us), transistors | 2.0 | 1.19 | 1.38 | 1.08 |
+| Pump reference start-up (ns), transistors | 100 | 6.4 | 8.9 | 5.0 |
+| Locked phase, ring against ref (ps), reported | | -165 | -218 | -160 |
+| First pulse after oe toggles (LSB), transistors | 0.5 | 0.098 | 0.042 | 0.027 |
+| Loop phase margin (deg), block runs | 45 | 57.7 | 59.3 | 52.6 |
+| Dump follower phase margin (deg), block runs | 45 | 86.4 | 86.5 | 86.4 |
+| Odd-even term of the widths (LSB), model, reported | | 0.282 | 0.087 | 0.314 |
 
-| Row (run CI, extracted core) | Limit | Figure |
-|---|---|---|
-| DNL in four mismatch samples at tt (LSB) | 0.5 | 0.715, 0.672, 0.608, 0.401 |
-| Analog power at 1.2 V, 27 C (uW) | 400 | 325.4 |
-
-Run CI's figures of the rows in the first table are the same as run W's.
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| DNL in four mismatch samples at tt (LSB), transistors | 0.5 | samples 3 and 4: 0.629, 0.353; samples 1 and 2 not locked in their windows | C |
+| Analog power at 1.2 V, 27 C (uW), transistors | 400 | 329.5 | C |
+| Logic bench failures and unknown outputs after reset | 0 | 0 and 0 | C |
+| Worst setup and hold slack, slow and fast, 5% derate (ns) | 0 | 0.036 and 0.117 | L1, L2 |
+| Routing violations of the lap controller | 0 | 0 | L1, L2 |
+| Planted faults caught (power, mux, logic; layout in core.toml) | all | 3 of 3 in dator.toml: power 753.6 uW, model INL 2.273, 2.087 and 2.296 LSB, logic failures 156; 1 of 1 in core.toml | C |
 
 | Drawn core alone (run B2, extracted) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Largest A-tap step error (LSB), limit 0.5 | 0.129 | 0.197 | 0.221 |
 | vctrl for a 10 ns period (V) | 0.303 | 0.367 | 0.305 |
 
-| Ring, bias and loop (runs W and B2, extracted core) | tt | ss_cold | ff_hot |
+| Ring, bias and loop (runs C and B2, extracted core) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | vctrl at lock (V), planned 0.25 to 0.5 | 0.300 | 0.365 | 0.313 |
 | Kvco at lock (MHz/V) | 326 | 247 | 371 |
 | Pump current at lock (uA) | 6.69 | 7.50 | 6.00 |
 | Icp times Kvco against tt, planned within 30% | 0 | -15% | +2% |
-| Ring and bias power (uW) | 237.0 | | |
 
-The crossed corners and their failures are in the design notes.
+The crossed corners and their failures are in the design notes. The datasheet
+(`doc/datasheet.rst`) has the curves.
 
-![Pulse width and endpoint INL against code](doc/img/transfer.png)
+![Pulse width and endpoint INL of every code from the model](doc/img/model.png)
 
 ## Ports
 
@@ -107,7 +127,9 @@ The crossed corners and their failures are in the design notes.
 The machine needs the IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`),
 ngspice 45 with its XSPICE code models and the Icarus Verilog co-simulation
 library (`ivlng`), Icarus Verilog, xschem, Magic and KLayout for the drawn core,
-Python 3 with the packages in `requirements.txt`, and `signoff`.
+OpenROAD-flow-scripts under `FLOW_HOME` (default `/opt/orfs/flow`) with Yosys and
+OpenROAD for the logic, Python 3 with the packages in `requirements.txt`, and
+`signoff`.
 
 `signoff` is the project's sign-off tool and must be installed. Its last line is
 its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
@@ -121,11 +143,17 @@ Run the tests (build, unit tests, every sign-off configuration, then the open it
 
     python3 -m pip install -r requirements.txt && make check
 
-`make` alone builds the xschem netlists and the Icarus image of the lap controller
-into `build/`, and `make layout` draws the ring and bias. `make kvco` runs the vctrl
-sweep of ring and bias at each corner, and `make crossings` runs it and the loop
-bench at the crossed corners. `python3 tools/plots.py RUN/spec doc/img` redraws the
-datasheet's plots from a sign-off run folder.
+`make` alone builds the xschem netlists, the Icarus image of the lap controller and
+the model into `build/`, and `make layout` draws the ring and bias. Every target
+that runs a bench builds what it simulates first. `make logic-bench` runs the
+logic's self-checking bench around the model, and `make flow` runs the lap
+controller through the stock ORFS flow. `make model-widths PARAMS=FILE` prints
+the model's width against code for a parameter file that a model bench wrote
+(`build/signoff/dator/spec/model/CORNER/parameters.txt` after a sign-off run).
+`make kvco` runs the vctrl sweep of ring and bias at each corner, and `make
+crossings` runs it and the loop bench at the crossed corners. `python3
+tools/plots.py RUN/spec doc/img` redraws the datasheet's plots from a sign-off
+run folder.
 
 The benches that start locked find their own start at their own corner and seed:
 a coarse run of the whole circuit from the corner's table voltage and reference
@@ -139,8 +167,10 @@ No bench reads a result of an earlier run.
 | xschem | leaf cells, one schematic and symbol each |
 | netlist | `dator.spice` above the leaves, the lap controller's co-simulation wrapper |
 | rtl | `lapctl.sv` |
+| model | the real-number model and its code sweep |
+| flow | ORFS configuration, SDC and run script of the lap controller |
 | benches | ngspice decks, the command benches, the bench fixture, the generated stimulus and the crossed corners |
-| tools | measurement code that the benches call |
+| tools | measurement code that the benches call, the model's reader and the datasheet's plots |
 | tests | unit tests, the logic bench, cases/, fixtures/, faults/ |
 | layout | the Magic script of the drawn core and its picture's generator |
 | signoff | `dator.toml`, `core.toml`, the locked limits, `pending` |
