@@ -12,8 +12,9 @@ def line_fit(codes, widths):
     return slope, intercept
 
 
-def endpoint_inl(codes, widths):
-    """Largest deviation from the line through the first and last code, in that line's LSB."""
+def endpoint_deviation(codes, widths):
+    """Codes in order and each width's deviation from the line through the first and last
+    code, in that line's LSB."""
     codes = np.asarray(codes, dtype=float)
     widths = np.asarray(widths, dtype=float)
     order = np.argsort(codes)
@@ -23,7 +24,12 @@ def endpoint_inl(codes, widths):
     if lsb <= 0:
         raise ValueError("widths do not grow with the code")
     line = widths[0] + lsb * (codes - codes[0])
-    return float(np.max(np.abs(widths - line)) / lsb)
+    return codes, (widths - line) / lsb
+
+
+def endpoint_inl(codes, widths):
+    """Largest deviation from the line through the first and last code, in that line's LSB."""
+    return float(np.max(np.abs(endpoint_deviation(codes, widths)[1])))
 
 
 def dnl(widths_by_code, first, last):

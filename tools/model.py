@@ -209,8 +209,7 @@ def figures(widths, parameters):
     codes = np.arange(CODES)
     values = np.array([widths[code] for code in codes])
     lsb, offset = linearity.line_fit(codes, values)
-    endpoint_lsb = (values[-1] - values[0]) / (CODES - 1)
-    deviation = (values - (values[0] + endpoint_lsb * codes)) / endpoint_lsb
+    _, deviation = linearity.endpoint_deviation(codes, values)
 
     # Steps into even codes against steps into odd codes
     steps = np.diff(values)
@@ -225,7 +224,7 @@ def figures(widths, parameters):
     return {
         "lsb_ps": float(lsb),
         "offset_ps": float(offset),
-        "inl_lsb": linearity.endpoint_inl(codes, values),
+        "inl_lsb": float(np.max(np.abs(deviation))),
         "inl_code": int(np.argmax(np.abs(deviation))),
         "inl_by_code": deviation,
         "odd_even_ps": float(odd_even_ps),
