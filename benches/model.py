@@ -5,7 +5,6 @@ import os
 import pathlib
 import re
 import resource
-import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -14,6 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import ringbias  # noqa: E402
 import settled  # noqa: E402
+import spicerun  # noqa: E402
 from tools import benchpost, delays, model, waveform  # noqa: E402
 
 # Block run: measure from the first tap 0 edge 15 ns after the ring's release, with arm
@@ -48,10 +48,9 @@ class BenchError(RuntimeError):
     pass
 
 
-def top_nets(cell):
-    """Nets of the cell's instance in the top netlist, with the taps renamed as in the ring
-    and bias deck."""
-    text = (ROOT / "netlist" / "dator.spice").read_text()
+def top_nets(text, cell):
+    """Nets of the cell's instance in the top netlist's text, with the taps renamed as in the
+    ring and bias deck."""
     found = [words for words in (line.split() for line in delays.statements(text))
              if words[0].lower().startswith("x") and words[-1].lower() == cell]
     if len(found) != 1:
@@ -67,9 +66,8 @@ def instance(name, netlist, cell, nets):
     return f"{name} {' '.join(nets)} {cell}"
 
 
-def wire_loads(nets):
+def wire_loads(text, nets):
     """The top netlist's wire and pin capacitors on the nets of this bench."""
-    text = (ROOT / "netlist" / "dator.spice").read_text()
     loads = []
     for name, first, second, value in re.findall(r"(?im)^(c\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", text):
         first, second = (re.sub(r"^([ab])(\d+)$", r"tap\1\2", net) for net in (first, second))
@@ -129,8 +127,9 @@ def block_deck(folder, header, netlist, vctrl, vdd, measurements, period, ring, 
     kept[0] = "* ring, bias, mux, pulser and PFD input at a fixed vctrl"
 
     # the blocks that load the ring as in the top netlist, and the gm-cell switch of 20 fF
-    mux = top_nets("mux")
-    pulser = top_nets("pulser")
+    top = (ROOT / "netlist" / "dator.spice").read_text()
+    mux = top_nets(top, "mux")
+    pulser = top_nets(top, "pulser")
     nets = {"vdda", "vss", "vbp", "vbn", "hold", *LINES, *OUTPUTS}
     nets |= {f"tap{side}{tap}" for side in "ab" for tap in range(delays.STAGES)}
     stray = sorted(set(mux + pulser) - nets)
@@ -158,24 +157,10 @@ def block_deck(folder, header, netlist, vctrl, vdd, measurements, period, ring, 
         ".endc",
         ".end",
     ]
-    text = "\n".join(kept + cells + wire_loads(nets) + line_sources(measurements, period, vdd) + control) + "\n"
+    text = "\n".join(kept + cells + wire_loads(top, nets) + line_sources(measurements, period, vdd) + control) + "\n"
     path = pathlib.Path(folder) / "blocks.sp"
     path.write_text(text)
     return path
-
-
-def simulate_blocks(folder, deck):
-    """Run the block deck, returning its CPU seconds; any error fails."""
-    log = folder / "blocks.log"
-    print(f"model: running {deck.name} in {folder}", file=sys.stderr, flush=True)
-    with open(log, "w") as stream:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    text = log.read_text()
-    if process.returncode != 0 or re.search(r"(?im)^\s*error|timestep too small", text):
-        raise BenchError(f"{deck.name}: ngspice exit {process.returncode}; see {log}")
-    return usage.ru_utime + usage.ru_stime
 
 
 def measure_blocks(folder, header, netlist, vctrl, vdd, first_open, period):
@@ -184,7 +169,7 @@ def measure_blocks(folder, header, netlist, vctrl, vdd, first_open, period):
     measurements = delays.plan(first_open, period)
     stop = measurements[-1][0] + period + WINDOW
     deck = block_deck(folder, header, netlist, vctrl, vdd, measurements, period, ring, stop)
-    seconds = simulate_blocks(folder, deck)
+    seconds = spicerun.run(folder, deck.name, "model")
 
     # edges of every ring node, A tap, b0 and the pulse
     waves = waveform.load(folder / "blocks.txt")
@@ -301,9 +286,9 @@ def run(folder, header, netlist, vdd):
 
 def main():
     try:
-        folder, header, netlist, vdd = ringbias.environment()
+        folder, header, netlist, vdd = spicerun.environment()
         figures = run(folder, header, netlist, vdd)
-    except (BenchError, delays.DelayError, model.ModelError, ringbias.SearchError, settled.RunError,
+    except (BenchError, delays.DelayError, model.ModelError, ringbias.SearchError, settled.RunError, spicerun.SpiceError,
             benchpost.BenchError, waveform.WaveformError, ValueError, KeyError, OSError) as error:
         print(f"model: {type(error).__name__}: {error}", file=sys.stderr)
         return 1

@@ -1,13 +1,13 @@
 """Ring and bias at a fixed vctrl."""
-import os
 import pathlib
 import re
-import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import spicerun  # noqa: E402
 from tools import spacing, waveform  # noqa: E402
 
 PERIOD = 10e-9
@@ -91,11 +91,10 @@ def run(folder, header, netlist, vctrl, vdd, name="ringbias"):
     """Simulate at one vctrl: the last period and the edges of the last whole period."""
     folder = pathlib.Path(folder)
     path = deck(folder, header, netlist, vctrl, vdd, name)
-    log = folder / f"{name}.log"
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?im)^error|timestep too small", done.stdout + done.stderr):
-        raise SearchError(f"ngspice failed at vctrl {vctrl:.4f} V; see {log}")
+    try:
+        spicerun.run(folder, path.name, "ringbias")
+    except spicerun.SpiceError as error:
+        raise SearchError(f"ngspice failed at vctrl {vctrl:.4f} V: {error}") from None
     waves = waveform.load(folder / f"{name}.txt")
     names = [f"v(tapa{tap})" for tap in range(spacing.TAPS)]
     time, *taps = waveform.need(waves, "time", *names)
@@ -141,11 +140,3 @@ def find_vctrl(folder, header, netlist, vdd, label=""):
             raise SearchError(f"the ring runs at {tried[-1][1] / 1e6:.1f} MHz at vctrl {vctrl:.3f} V and no further")
     raise SearchError(f"no vctrl within {TOLERANCE * 1e12:g} ps of a 10 ns period after {RUNS} runs")
 
-
-def environment():
-    """Run folder, header, netlist and supply that signoff hands a command bench."""
-    try:
-        return (pathlib.Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"],
-                os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]))
-    except (KeyError, ValueError) as error:
-        raise SearchError(f"signoff environment incomplete: {error}") from None

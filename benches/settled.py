@@ -4,14 +4,13 @@ import json
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-import ringbias  # noqa: E402
+import spicerun  # noqa: E402
 from tools import benchpost, coarse, waveform  # noqa: E402
 
 BENCHES = ("sweep", "dnl", "toggle", "power")
@@ -66,13 +65,10 @@ def simulate(folder, name, text, stop_ns, waves_name):
     """Run one deck in ngspice and return its waves, failing on any error or a short run."""
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    log = folder / f"{name}.log"
-    print(f"settled: running {deck.name}", file=sys.stderr, flush=True)
-    with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    errors = [line for line in log.read_text().splitlines() if re.match(r"\s*(Error|ERROR)\b", line)]
-    if result.returncode != 0 or errors:
-        raise RunError(f"{deck.name}: ngspice exit {result.returncode}; " + "; ".join(errors[:3]))
+    try:
+        spicerun.run(folder, deck.name, "settled")
+    except spicerun.SpiceError as error:
+        raise RunError(str(error)) from None
     waves = waveform.load(folder / waves_name)
     if waves["time"][-1] < (stop_ns - 1.0) * 1e-9:
         raise RunError(f"{deck.name} stopped at {waves['time'][-1] * 1e9:.1f} ns, short of {stop_ns} ns")
@@ -146,9 +142,9 @@ def main(argv):
         print(f"usage: settled.py {{{','.join(BENCHES)}}}", file=sys.stderr)
         return 2
     try:
-        folder, header, netlist, vdd = ringbias.environment()
+        folder, header, netlist, vdd = spicerun.environment()
         figures = run(argv[1], folder, header, netlist, vdd)
-    except (RunError, ringbias.SearchError, benchpost.BenchError, waveform.WaveformError, ValueError,
+    except (RunError, spicerun.SpiceError, benchpost.BenchError, waveform.WaveformError, ValueError,
             OSError) as error:
         print(f"settled: {argv[1]}: {error}", file=sys.stderr)
         return 1

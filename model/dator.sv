@@ -337,3 +337,22 @@ module dator_model (
     end
 
 endmodule
+
+// The 100 MHz reference of the model's benches, first rising edge at 2 ns (times in ps)
+module dator_reference #(
+    parameter real Period = 10000.0,
+    parameter real FirstEdge = 2000.0
+) (
+    // low from the start without an edge at time 0, which the logic would take for one
+    output logic refclk = 1'b0
+);
+    initial begin
+        #(FirstEdge);
+        forever begin
+            refclk = 1'b1;
+            #(Period / 2);
+            refclk = 1'b0;
+            #(Period / 2);
+        end
+    end
+endmodule

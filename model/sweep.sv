@@ -6,7 +6,7 @@ module dator_sweep;
     localparam real RefPeriod = 10.0;
     localparam int Codes = 128;
 
-    logic       refclk = 1'b0;
+    logic       refclk;
     logic       en = 1'b0;
     logic       oe = 1'b0;
     logic [6:0] code = '0;
@@ -16,15 +16,7 @@ module dator_sweep;
     dator_model dut (.*);
 
     // Reference, first rising edge at 2 ns
-    initial begin
-        #2.0;
-        forever begin
-            refclk = 1'b1;
-            #(RefPeriod / 2);
-            refclk = 1'b0;
-            #(RefPeriod / 2);
-        end
-    end
+    dator_reference #(.Period(RefPeriod * 1000.0)) reference (.refclk);
 
     // Pulse edges
     real rise_at;

@@ -240,14 +240,19 @@ def test_startup_of_a_dead_reference_reports_the_run_length():
 # whole bench post-processing
 
 def write_sweep(folder, widths_ps, codes, measure_from, frame0=162.5e-9, lock_error=0.0, bench="sweep",
-                oe=None, supply_current=None, first_up_ps=400):
-    """Waveforms of a locked bench: ref, ring tap 0, frame strobe and pulses."""
+                oe=None, supply_current=None, first_up_ps=400, period_error_ps=None):
+    """Waveforms of a locked bench: ref, ring tap 0, frame strobe and pulses. period_error_ps
+    moves the ring edge after the opening of frame n by that much, which lengthens that
+    frame's first ring period."""
     step = 10e-12
     frames = len(codes)
     stop = frame0 + 40e-9 * frames + 10e-9
     time = np.arange(0, stop, step)
     ref_rises = 2e-9 + 10e-9 * np.arange(int(stop / 10e-9) + 1)
     ring_rises = ref_rises + 20e-12 + lock_error * (ref_rises > 1e-6)
+    for frame, error in (period_error_ps or {}).items():
+        after = np.searchsorted(ring_rises, frame0 + 40e-9 * frame - 0.2e-9)
+        ring_rises[after] += error * 1e-12
     frame_rises = frame0 + 40e-9 * np.arange(frames + 1)
     starts = [frame0 + 40e-9 * n - 0.2e-9 for n in range(frames) if n and widths_ps[n] is not None]
     pulse = np.zeros_like(time)
@@ -309,6 +314,28 @@ def test_sweep_fails_when_the_loop_is_not_locked(tmp_path):
     write_sweep(tmp_path, widths, codes, 2, lock_error=200e-12)
     with pytest.raises(benchpost.BenchError):
         benchpost.run("sweep", tmp_path, tmp_path, VDD)
+
+
+def dnl_schedule():
+    """Codes 16 to 50 after four frames of code 16, of which the last is measured too."""
+    order = list(range(16, 51))
+    return [order[0]] * 4 + order
+
+
+def test_dnl_prints_the_frame_period_spread_and_the_loop_free_dnl(tmp_path):
+    print("benchpost: one frame 15 ps slow, its width longer by its code's share, in either order")
+    codes = dnl_schedule()
+    for slow_code, other in ((33, 0.0), (20, -6.0)):
+        errors = {n: (15.0 if code == slow_code else other if code == 40 else 0.0)
+                  for n, code in enumerate(codes) if n >= 3}
+        widths = [None] * 3 + [300 + LSB * 1e12 * code + code * errors[n] / 66 for n, code in enumerate(codes)
+                               if n >= 3]
+        write_sweep(tmp_path, widths, codes, 3, bench="dnl", period_error_ps=errors)
+        figures = benchpost.run("dnl", tmp_path, tmp_path, VDD)
+        assert figures["frame_period_spread_ps"] == pytest.approx(15.0 - min(other, 0.0), abs=0.1)
+        # the slow frame's step, up and then down, against a nearly exact corrected DNL
+        assert figures["dnl_lsb"] == pytest.approx(slow_code * 15.0 / 66 / (LSB * 1e12), abs=0.01)
+        assert figures["dnl_period_corrected_lsb"] < 0.005
 
 
 def test_command_line_fails_on_a_garbled_file(tmp_path):

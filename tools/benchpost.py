@@ -12,6 +12,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from tools import linearity, lock, pulses, waveform  # noqa: E402
 
 LSB = 10e-9 / 66
+PERIOD = 10e-9
 FRAME_LEAD = 5e-9
 SCHEDULE_SLIP = 5e-9
 EN_VCTRL_LIMIT = 0.010
@@ -134,19 +135,38 @@ def sweep_figures(waves, schedule, vdd):
     return figures
 
 
+def opening_period(ring_rises, start):
+    """The ring period from the last rising b0 edge before a pulse opens to the next one."""
+    index = np.searchsorted(ring_rises, start) - 1
+    if index < 0 or index + 1 >= len(ring_rises):
+        raise BenchError(f"no ring period around the pulse that opens at {start * 1e9:.2f} ns")
+    return ring_rises[index + 1] - ring_rises[index]
+
+
 def dnl_figures(waves, schedule, vdd):
     widths = {}
+    periods = {}
     frames, _ = measured_pulses(waves, schedule, vdd)
     expect_codes([code for code, _, _ in frames], schedule)
+    ring_rises = edges(waves, "v(xdut.b0)", vdd)
     for code, _, found in frames:
         width = good_width(found)
         if width is None:
             raise BenchError(f"code {code}: {len(found)} pulses, not one full-swing pulse")
-        widths.setdefault(code, width)
+        if code not in widths:
+            widths[code] = width
+            periods[code] = opening_period(ring_rises, found[0].start)
     worst, values = linearity.dnl(widths, 16, 50)
     figures = {"dnl_lsb": worst}
     for code, value in zip(range(17, 51), values):
         figures[f"dnl_{code}"] = value
+
+    # The loop's share: the ring period of each code's frame, and the DNL with each width
+    # taken back to a 10 ns period (a code's close lies code/66 of a period after its open)
+    spread = max(periods.values()) - min(periods.values())
+    corrected = {code: width - code * (periods[code] - PERIOD) / 66 for code, width in widths.items()}
+    figures["frame_period_spread_ps"] = spread * 1e12
+    figures["dnl_period_corrected_lsb"] = linearity.dnl(corrected, 16, 50)[0]
     return figures
 
 

@@ -8,7 +8,7 @@ module lapctl_tb;
     localparam real WidthTolerance = 0.05e-3;
     localparam real OpeningCheck = 0.35;
 
-    logic       refclk = 1'b0;
+    logic       refclk;
     logic       en;
     logic       oe = 1'b0;
     logic [6:0] code = '0;
@@ -32,15 +32,7 @@ module lapctl_tb;
     wire       force_low = dut.force_low;
 
     // Reference, first rising edge at 2 ns
-    initial begin
-        #2.0;
-        forever begin
-            refclk = 1'b1;
-            #(RefPeriod / 2);
-            refclk = 1'b0;
-            #(RefPeriod / 2);
-        end
-    end
+    dator_reference #(.Period(RefPeriod * 1000.0)) reference (.refclk);
 
     task automatic check(input bit condition, input string what);
         checks = checks + 1;
