@@ -20,9 +20,13 @@ COARSE_STOP_NS = 440
 RELEASE_NS = 162.0
 COARSE_RUNS = 3
 
+# Relax the step control that ngspice tightens for XSPICE devices in the coarse runs alone,
+# which halves their time. They give only a start, and the measured run, which keeps the
+# tight control, checks its lock.
 COARSE_CONTROL = """.control
 set wr_singlescale
 set wr_vecnames
+set xtrtol=7
 save v(xdut.xlpf.mid) v(xdut.vctrl) v(ref) v(xdut.b0)
 tran 50p {stop}n uic
 wrdata coarse.txt v(xdut.xlpf.mid) v(xdut.vctrl) v(ref) v(xdut.b0)
@@ -62,17 +66,18 @@ def with_shift(text, value):
 
 
 def simulate(folder, name, text, stop_ns, waves_name):
-    """Run one deck in ngspice and return its waves, failing on any error or a short run."""
+    """Run one deck in ngspice and return its waves and CPU seconds, failing on any error or a
+    short run."""
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     try:
-        spicerun.run(folder, deck.name, "settled")
+        seconds = spicerun.run(folder, deck.name, "settled")
     except spicerun.SpiceError as error:
         raise RunError(str(error)) from None
     waves = waveform.load(folder / waves_name)
     if waves["time"][-1] < (stop_ns - 1.0) * 1e-9:
         raise RunError(f"{deck.name} stopped at {waves['time'][-1] * 1e9:.1f} ns, short of {stop_ns} ns")
-    return waves
+    return waves, seconds
 
 
 def preset_line(start):
@@ -87,10 +92,13 @@ def coarse_start(folder, coarse_deck, text, header, netlist, vdd):
     """Starting point from the first coarse run that ends locked near where it started, each run
     starting where the last ended. Past the last run, the last locked one stands."""
     locked = None
+    seconds = 0.0
     for count in range(1, COARSE_RUNS + 1):
-        waves = simulate(folder, f"coarse{count}", text, COARSE_STOP_NS, "coarse.txt")
+        waves, run_seconds = simulate(folder, f"coarse{count}", text, COARSE_STOP_NS, "coarse.txt")
+        seconds += run_seconds
         try:
-            start = {**coarse.start_point(waves, RELEASE_NS * 1e-9, vdd), "coarse_runs": count}
+            start = {**coarse.start_point(waves, RELEASE_NS * 1e-9, vdd), "coarse_runs": count,
+                     "coarse_cpu_s": seconds}
             locked = start
             if not coarse.started_far(start) or count == COARSE_RUNS:
                 return start
@@ -103,7 +111,7 @@ def coarse_start(folder, coarse_deck, text, header, netlist, vdd):
                     raise
                 print(f"settled: {error}; starting from coarse run {locked['coarse_runs']}",
                       file=sys.stderr, flush=True)
-                return {**locked, "coarse_runs": count}
+                return {**locked, "coarse_runs": count, "coarse_cpu_s": seconds}
             # A mismatch sample can lock far enough from the table voltage to need more than one run
             print(f"settled: {error}; running coarse run {count + 1} from its end", file=sys.stderr, flush=True)
             start = coarse.start_point(waves, RELEASE_NS * 1e-9, vdd, need_lock=False)
@@ -132,9 +140,9 @@ def run(bench, folder, header, netlist, vdd):
     text = with_shift(compose(deck.replace(FILTER_PRESET, preset_line(start)), header, netlist),
                       f"{start['ref_shift_ps']:.1f}e-12")
     stop_ns = float(re.search(r"^tran \S+ (\S+)n uic", deck, re.M).group(1))
-    simulate(folder, "measured", text, stop_ns, "waves.txt")
+    _, seconds = simulate(folder, "measured", text, stop_ns, "waves.txt")
     figures = benchpost.run(bench, folder, ROOT / "benches" / "stim", vdd)
-    return {**start, **figures}
+    return {**start, **figures, "measured_cpu_s": seconds}
 
 
 def main(argv):

@@ -331,22 +331,71 @@ loop is not locked over the measured window (every ring period within 10 ns ±
 Simulator settings
 ------------------
 
-Every run sets ``xtrtol=7``, which restores the truncation-error tolerance that
-ngspice cuts to 1 when XSPICE devices are present. It halves the CPU time: 895
-against 2027 CPU seconds for a sweep at tt, and 1618 against 3321 for a DNL run at
-tt (first circuit, table preset), and 1789 against 3380 or more for a DNL run with
-its coarse run (commit "Ring and bias for 3 fF of node wire").
+ngspice cuts its truncation-error tolerance (trtol) from 7 to 1 when a deck holds
+XSPICE devices, as every whole-circuit deck does through the co-simulated lap
+controller. Every run that gives a figure keeps that tight setting. Only the
+coarse runs of the benches that start locked set ``xtrtol=7``, which restores
+trtol 7 and halves their time, because a coarse run gives a start and no figure,
+and the measured run after it checks its own lock.
 
-Its adoption check is not met. A sweep at tt moved the LSB by 0.001 ps and the
-INL by 0.005 LSB, but DNL moved by 0.038 LSB (first circuit) and by 0.078 LSB
-(the pair with coarse runs), against the 0.02 LSB required. In both pairs at
-least one run was not locked in its window, and even locked runs differ by more
-than 0.02 LSB: the setting moves the simulated lock voltage by 1.2 mV, and a
-period error within the lock check's 20 ps moves the width of code 50 by up to
-0.1 LSB. Without the setting the whole CI run would take about twice as long,
-past its 120-minute limit, so it stays, and the check is listed as open in
-``signoff/pending`` until a pair of runs settled well below the lock check shows
-the difference.
+The setting was chosen on the DNL bench, whose steps are the smallest figure that
+the simulator must resolve. One start at tt and one at ss_cold (the DNL bench's
+own coarse runs, run D1 at tt and run D2 at ss_cold) fed the measured run under
+six settings, and each step from code 16 to 50 was compared with a run at
+reltol=1e-4 from the same start. Two such runs, one with gear and one with trap,
+agree within 0.002 LSB rms at tt, so the reference is converged. The table gives
+the rms and the largest difference over the 34 steps, and the CPU time of each
+run with up to sixteen runs sharing the eight cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - tt, rms and largest (LSB)
+     - ss_cold, rms and largest (LSB)
+     - DNL at tt and ss_cold (LSB)
+     - CPU s at tt
+   * - gear, reltol=1e-4 (reference)
+     - 0
+     - 0
+     - 0.294, 0.099
+     - 2882
+   * - gear, trtol 1 (adopted)
+     - 0.011, 0.042
+     - 0.022, 0.043
+     - 0.306, 0.124
+     - 1281
+   * - trap, trtol 1
+     - 0.019, 0.037
+     - 0.049, 0.112
+     - 0.315, 0.128
+     - 765
+   * - gear, xtrtol=7 (used before)
+     - 0.033, 0.083
+     - 0.052, 0.106
+     - 0.362, 0.174
+     - not timed
+   * - trap, xtrtol=7
+     - 0.042, 0.090
+     -
+     - 0.369
+     - 623
+
+Gear with trtol 1 comes within 0.02 LSB rms of the reference at tt and 0.022 at
+ss_cold, where taking each width back to a 10 ns period, which removes the
+loop's slow settling in both runs, leaves 0.018. With ``xtrtol=7`` the steps
+moved by up to 0.1 LSB and the DNL read 0.06 to 0.08 LSB high. The setting also
+showed in the loop: the spread of the frame periods in the DNL window was
+21.4 ps with ``xtrtol=7`` against 9.2 ps with trtol 1 at tt, and two mismatch
+samples failed the lock check (a period 22.1 and 21.7 ps off 10 ns) only with
+``xtrtol=7``.
+
+The other benches were compared at tt from their own starts, with ``xtrtol=7``
+against trtol 1 and gear. The sweep moved its LSB by 0.043 ps, well within a
+tenth of its margin, but its INL by 0.081 LSB (0.353 against 0.272), more than
+a tenth of the 0.65 LSB margin, and the power bench moved by 0.8 µW. The sweep
+alone would have been enough to drop ``xtrtol=7`` from every measured run, so
+every measured run and the lock run now keep trtol 1.
 
 Transistor count
 ----------------

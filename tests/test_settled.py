@@ -26,7 +26,7 @@ def outcomes(monkeypatch, tmp_path):
 
     def simulate(folder, name, text, stop_ns, waves_name):
         decks.append(text)
-        return len(decks) - 1
+        return len(decks) - 1, 60.0
 
     def start_point(waves, release, vdd, need_lock=True):
         found = results[waves]
@@ -56,6 +56,7 @@ def test_a_run_locked_near_its_start_is_taken(outcomes):
 def test_a_run_locked_far_from_its_start_is_run_again_from_its_end(outcomes):
     chosen, decks = outcomes(start(240.0, preset=0.31, shift=1150.0), start(5.0, preset=0.32))
     assert chosen["coarse_runs"] == 2 and chosen["preset_mid_v"] == 0.32
+    assert chosen["coarse_cpu_s"] == 120.0
     assert "0.31000" in decks[1] and "1150.0e-12" in decks[1]
 
 
