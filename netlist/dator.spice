@@ -17,7 +17,7 @@ xmux vdda vss
 + a32 a31 a30 a29 a28 a27 a26 a25 a24 a23 a22 a21 a20 a19 a18 a17 a16 a15 a14 a13 a12 a11 a10 a9 a8 a7 a6 a5 a4 a3 a2 a1 a0
 + sel_hi5 sel_hi4 sel_hi3 sel_hi2 sel_hi1 sel_hi0
 + sel_lo5 sel_lo4 sel_lo3 sel_lo2 sel_lo1 sel_lo0 mout mux
-xpulser vdda vss b0 mout arm_open arm_close pol force_low en pulse clk0 pulser
+xpulser vdda vss b0 mout arm_open arm_close pol force_low en vbp vbn pulse clk0 pulser
 
 * lap controller
 xlogic vddd vss ref clk0 b11 b22 en oe code0 code1 code2 code3 code4 code5 code6

@@ -7,27 +7,153 @@ E {}
 C {iopin.sym} -400 -500 0 0 {name=p1 lab=vdda}
 C {iopin.sym} -400 -460 0 0 {name=p2 lab=vss}
 C {ipin.sym} -700 1530 0 0 {name=p3 lab=b0}
-C {ipin.sym} -140 -190 0 0 {name=p4 lab=mout}
+C {lab_pin.sym} -140 -190 0 0 {name=l500 lab=close_in}
 C {ipin.sym} -140 1840 0 0 {name=p5 lab=arm_open}
 C {ipin.sym} -140 1240 0 0 {name=p6 lab=arm_close}
 C {ipin.sym} -140 410 0 0 {name=p7 lab=pol}
 C {ipin.sym} -140 2150 0 0 {name=p8 lab=force_low}
 C {ipin.sym} -140 2340 0 0 {name=p9 lab=en}
 C {opin.sym} 440 3050 0 0 {name=p10 lab=pulse}
-T {Close path: mout to close_t through two identical stages, close_tb aligned to it} -140 -500 0 0 0.3 0.3 {}
-N -140 -190 -60 -190 {lab=mout}
-N -60 -190 -20 -190 {lab=mout}
-N -60 -190 -60 20 {lab=mout}
-N -60 20 540 20 {lab=mout}
-N 540 20 540 -190 {lab=mout}
-N 540 -190 580 -190 {lab=mout}
+T {Mirror of the tap path: a ring stage on vbp and vbn, its A buffer, a tap driver, the tree and the mux output inverter} -140 -1300 0 0 0.3 0.3 {}
+T {Every tap edge passes once through each stage type in each direction, so the mirror cancels the tap path's rise and fall difference} -140 -1260 0 0 0.2 0.2 {}
+C {ipin.sym} -140 -900 0 0 {name=p4 lab=mout}
+C {ipin.sym} -140 -1100 0 0 {name=p12 lab=vbp}
+C {ipin.sym} -140 -1060 0 0 {name=p13 lab=vbn}
+N -140 -900 -60 -900 {lab=mout}
+N -60 -900 -20 -900 {lab=mout}
+N -20 -950 -20 -900 {lab=mout}
+N -20 -900 -20 -850 {lab=mout}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -950 0 0 {name=MMIP l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -980 2 0 {name=l501 lab=vdda}
+C {lab_pin.sym} 20 -950 2 0 {name=l502 lab=vdda}
+T {unit stage, so that the ring stage starts from a sharp edge} -20 -800 0 0 0.2 0.2 {}
+N 20 -920 20 -900 {lab=mirror_in}
+N 20 -900 20 -880 {lab=mirror_in}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -850 0 0 {name=MMIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -820 2 0 {name=l503 lab=vss}
+C {lab_pin.sym} 20 -850 2 0 {name=l504 lab=vss}
+N 20 -900 140 -900 {lab=mirror_in}
+C {lab_wire.sym} 80 -900 0 0 {name=l569 lab=mirror_in}
+N 140 -900 140 -850 {lab=mirror_in}
+N 140 -850 190 -850 {lab=mirror_in}
+C {ring_stage.sym} 300 -900 0 0 {name=XMS}
+C {lab_pin.sym} 190 -950 0 0 {name=l505 lab=vdda}
+C {lab_pin.sym} 190 -930 0 0 {name=l506 lab=vss}
+C {lab_pin.sym} 190 -910 0 0 {name=l507 lab=vbp}
+C {lab_pin.sym} 190 -890 0 0 {name=l508 lab=vbn}
+C {lab_pin.sym} 190 -870 0 0 {name=l509 lab=vdda}
+T {the ring's own stage, hold tied off, so its node moves as a ring node does at every corner} 190 -1010 0 0 0.2 0.2 {}
+C {lab_pin.sym} 410 -950 2 0 {name=l510 lab=mirror_node}
+C {lab_pin.sym} 410 -910 2 0 {name=l511 lab=mirror_b}
+N 410 -930 520 -930 {lab=mirror_a}
+C {lab_wire.sym} 470 -930 0 0 {name=l570 lab=mirror_a}
+N 520 -930 520 -900 {lab=mirror_a}
+N 520 -900 580 -900 {lab=mirror_a}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 -1100 0 0 {name=MMLP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 -1100 0 0 {name=l512 lab=mirror_node}
+C {lab_pin.sym} 480 -1130 2 0 {name=l513 lab=vdda}
+C {lab_pin.sym} 480 -1100 2 0 {name=l514 lab=vdda}
+C {lab_pin.sym} 480 -1070 2 0 {name=l515 lab=mirror_load}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 -1100 0 0 {name=MMLN l=0.13u w=0.95u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 600 -1100 0 0 {name=l516 lab=mirror_node}
+C {lab_pin.sym} 640 -1130 2 0 {name=l517 lab=mirror_load}
+C {lab_pin.sym} 640 -1100 2 0 {name=l518 lab=vss}
+C {lab_pin.sym} 640 -1070 2 0 {name=l519 lab=vss}
+T {next stage's switch gates, as on a ring node} 440 -1170 0 0 0.2 0.2 {}
+C {capa.sym} 760 -1080 0 0 {name=CMN m=1 value=0.5f}
+C {lab_pin.sym} 760 -1110 0 0 {name=l520 lab=mirror_node}
+C {lab_pin.sym} 760 -1050 0 0 {name=l521 lab=vss}
+T {link wire beyond the stage's own estimate} 700 -1170 0 0 0.2 0.2 {}
+C {capa.sym} 460 -850 0 0 {name=CMA m=1 value=8f}
+C {lab_pin.sym} 460 -880 0 0 {name=l522 lab=mirror_a}
+C {lab_pin.sym} 460 -820 0 0 {name=l523 lab=vss}
+T {tap bus wire, as in the top netlist} 400 -790 0 0 0.2 0.2 {}
+C {capa.sym} 420 -990 0 0 {name=CMB m=1 value=4f}
+C {lab_pin.sym} 420 -1020 0 0 {name=l524 lab=mirror_b}
+C {lab_pin.sym} 420 -960 0 0 {name=l525 lab=vss}
+N 580 -950 580 -900 {lab=mirror_a}
+N 580 -900 580 -850 {lab=mirror_a}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -950 0 0 {name=MMDP l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -980 2 0 {name=l526 lab=vdda}
+C {lab_pin.sym} 620 -950 2 0 {name=l527 lab=vdda}
+T {copy of a tap driver} 560 -800 0 0 0.2 0.2 {}
+N 620 -920 620 -900 {lab=mirror_drive}
+N 620 -900 620 -880 {lab=mirror_drive}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -850 0 0 {name=MMDN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -820 2 0 {name=l528 lab=vss}
+C {lab_pin.sym} 620 -850 2 0 {name=l529 lab=vss}
+N 620 -900 740 -900 {lab=mirror_drive}
+C {lab_pin.sym} 740 -900 2 0 {name=l530 lab=mirror_drive}
+T {tree copy: the on TG of a tap and of a group, each node with five off TGs} 800 -1010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -900 0 0 {name=MMTN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 840 -930 2 0 {name=l531 lab=mirror_drive}
+C {lab_pin.sym} 840 -870 2 0 {name=l532 lab=mirror_group}
+C {lab_pin.sym} 800 -900 0 0 {name=l533 lab=vdda}
+C {lab_pin.sym} 840 -900 2 0 {name=l534 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 -900 0 0 {name=MMTP l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 -930 2 0 {name=l535 lab=mirror_group}
+C {lab_pin.sym} 980 -870 2 0 {name=l536 lab=mirror_drive}
+C {lab_pin.sym} 940 -900 0 0 {name=l537 lab=vss}
+C {lab_pin.sym} 980 -900 2 0 {name=l538 lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -760 0 0 {name=MMTNO l=0.13u w=0.5u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 840 -790 2 0 {name=l539 lab=vss}
+C {lab_pin.sym} 840 -730 2 0 {name=l540 lab=mirror_group}
+C {lab_pin.sym} 800 -760 0 0 {name=l541 lab=vss}
+C {lab_pin.sym} 840 -760 2 0 {name=l542 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 -760 0 0 {name=MMTPO l=0.13u w=1.0u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 -790 2 0 {name=l543 lab=mirror_group}
+C {lab_pin.sym} 980 -730 2 0 {name=l544 lab=vss}
+C {lab_pin.sym} 940 -760 0 0 {name=l545 lab=vdda}
+C {lab_pin.sym} 980 -760 2 0 {name=l546 lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 -900 0 0 {name=MMGN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1140 -930 2 0 {name=l547 lab=mirror_group}
+C {lab_pin.sym} 1140 -870 2 0 {name=l548 lab=mirror_tree}
+C {lab_pin.sym} 1100 -900 0 0 {name=l549 lab=vdda}
+C {lab_pin.sym} 1140 -900 2 0 {name=l550 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 -900 0 0 {name=MMGP l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 -930 2 0 {name=l551 lab=mirror_tree}
+C {lab_pin.sym} 1280 -870 2 0 {name=l552 lab=mirror_group}
+C {lab_pin.sym} 1240 -900 0 0 {name=l553 lab=vss}
+C {lab_pin.sym} 1280 -900 2 0 {name=l554 lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 -760 0 0 {name=MMGNO l=0.13u w=0.5u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1140 -790 2 0 {name=l555 lab=vss}
+C {lab_pin.sym} 1140 -730 2 0 {name=l556 lab=mirror_tree}
+C {lab_pin.sym} 1100 -760 0 0 {name=l557 lab=vss}
+C {lab_pin.sym} 1140 -760 2 0 {name=l558 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 -760 0 0 {name=MMGPO l=0.13u w=1.0u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 -790 2 0 {name=l559 lab=mirror_tree}
+C {lab_pin.sym} 1280 -730 2 0 {name=l560 lab=vss}
+C {lab_pin.sym} 1240 -760 0 0 {name=l561 lab=vdda}
+C {lab_pin.sym} 1280 -760 2 0 {name=l562 lab=vdda}
+C {lab_pin.sym} 1380 -900 0 0 {name=l563 lab=mirror_tree}
+N 1380 -900 1420 -900 {lab=mirror_tree}
+N 1420 -950 1420 -900 {lab=mirror_tree}
+N 1420 -900 1420 -850 {lab=mirror_tree}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -950 0 0 {name=MMBP l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1460 -980 2 0 {name=l564 lab=vdda}
+C {lab_pin.sym} 1460 -950 2 0 {name=l565 lab=vdda}
+T {copy of the mux output inverter} 1400 -800 0 0 0.2 0.2 {}
+N 1460 -920 1460 -900 {lab=close_in}
+N 1460 -900 1460 -880 {lab=close_in}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 -850 0 0 {name=MMBN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 -820 2 0 {name=l566 lab=vss}
+C {lab_pin.sym} 1460 -850 2 0 {name=l567 lab=vss}
+N 1460 -900 1580 -900 {lab=close_in}
+C {lab_pin.sym} 1580 -900 2 0 {name=l568 lab=close_in}
+T {Close path: close_in to close_t through two identical stages, close_tb aligned to it} -140 -500 0 0 0.3 0.3 {}
+N -140 -190 -60 -190 {lab=close_in}
+N -60 -190 -20 -190 {lab=close_in}
+N -60 -190 -60 20 {lab=close_in}
+N -60 20 540 20 {lab=close_in}
+N 540 20 540 -190 {lab=close_in}
+N 540 -190 580 -190 {lab=close_in}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -240 0 0 {name=MI1P l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -270 2 0 {name=l11 lab=vdda}
 C {lab_pin.sym} 160 -190 2 0 {name=l12 lab=close_n}
 C {lab_pin.sym} 20 -240 2 0 {name=l14 lab=vdda}
 T {unit stage, same as the mux output buffer} -20 -80 0 0 0.2 0.2 {}
-N -20 -240 -20 -190 {lab=mout}
-N -20 -190 -20 -140 {lab=mout}
+N -20 -240 -20 -190 {lab=close_in}
+N -20 -190 -20 -140 {lab=close_in}
 N 20 -210 20 -190 {lab=close_n}
 N 20 -190 20 -170 {lab=close_n}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -140 0 0 {name=MI1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -58,8 +184,8 @@ C {lab_pin.sym} 620 -270 2 0 {name=l27 lab=vdda}
 C {lab_pin.sym} 660 40 0 0 {name=l28 lab=close_tb}
 C {lab_pin.sym} 620 -240 2 0 {name=l30 lab=vdda}
 T {J starts one stage ahead of I2 and is made weaker to match. K1 and K2 then flip both nodes together} 580 -410 0 0 0.2 0.2 {}
-N 580 -240 580 -190 {lab=mout}
-N 580 -190 580 -140 {lab=mout}
+N 580 -240 580 -190 {lab=close_in}
+N 580 -190 580 -140 {lab=close_in}
 N 620 -210 620 -190 {lab=close_tb}
 N 620 -190 620 -170 {lab=close_tb}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -140 0 0 {name=MJN l=0.13u w=0.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -96,7 +222,7 @@ N 1460 -190 1460 -340 {lab=close_t}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -140 0 0 {name=MK2N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -110 2 0 {name=l48 lab=vss}
 C {lab_pin.sym} 1420 -140 2 0 {name=l50 lab=vss}
-T {Polarity select: pol = 0 passes close_t, pol = 1 passes close_tb, so close_x always rises} -140 180 0 0 0.3 0.3 {}
+T {Polarity select: pol = 0 passes close_tb, pol = 1 passes close_t, so close_x always rises} -140 180 0 0 0.3 0.3 {}
 N -140 410 -60 410 {lab=pol}
 N -60 410 -20 410 {lab=pol}
 N -60 410 -60 280 {lab=pol}
@@ -124,28 +250,28 @@ N 100 660 640 660 {lab=pol_b}
 N 640 660 640 560 {lab=pol_b}
 N 640 560 680 560 {lab=pol_b}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 360 0 0 {name=MTAN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 240 300 0 0 {name=l59 lab=close_t}
+C {lab_pin.sym} 240 300 0 0 {name=l59 lab=close_tb}
 C {lab_pin.sym} 860 460 2 0 {name=l60 lab=close_x}
 C {lab_pin.sym} 320 360 2 0 {name=l62 lab=vss}
 T {both TGs identical and equally loaded} 260 700 0 0 0.2 0.2 {}
-N 320 330 320 300 {lab=close_t}
-N 320 300 240 300 {lab=close_t}
-N 240 300 240 620 {lab=close_t}
-N 240 620 320 620 {lab=close_t}
-N 320 620 320 590 {lab=close_t}
+N 320 330 320 300 {lab=close_tb}
+N 320 300 240 300 {lab=close_tb}
+N 240 300 240 620 {lab=close_tb}
+N 240 620 320 620 {lab=close_tb}
+N 320 620 320 590 {lab=close_tb}
 N 320 390 320 460 {lab=close_x}
 N 320 460 320 530 {lab=close_x}
 N 320 460 720 460 {lab=close_x}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 560 0 0 {name=MTAP l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 560 2 0 {name=l66 lab=vdda}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 360 0 0 {name=MTBN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 300 2 0 {name=l67 lab=close_tb}
+C {lab_pin.sym} 800 300 2 0 {name=l67 lab=close_t}
 C {lab_pin.sym} 720 360 2 0 {name=l70 lab=vss}
-N 720 330 720 300 {lab=close_tb}
-N 720 300 800 300 {lab=close_tb}
-N 800 300 800 620 {lab=close_tb}
-N 800 620 720 620 {lab=close_tb}
-N 720 620 720 590 {lab=close_tb}
+N 720 330 720 300 {lab=close_t}
+N 720 300 800 300 {lab=close_t}
+N 800 300 800 620 {lab=close_t}
+N 800 620 720 620 {lab=close_t}
+N 720 620 720 590 {lab=close_t}
 N 720 390 720 460 {lab=close_x}
 N 720 460 720 530 {lab=close_x}
 N 720 460 860 460 {lab=close_x}

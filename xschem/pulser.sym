@@ -9,11 +9,11 @@ S {}
 E {}
 
 L 4 -100 -100 100 -100 {}
-L 4 -100 100 100 100 {}
-L 4 -100 -100 -100 100 {}
-L 4 100 -100 100 100 {}
+L 4 -100 140 100 140 {}
+L 4 -100 -100 -100 140 {}
+L 4 100 -100 100 140 {}
 T {@symname} -90 -130 0 0 0.3 0.3 {}
-T {@name} -90 105 0 0 0.2 0.2 {}
+T {@name} -90 145 0 0 0.2 0.2 {}
 B 5 -122.5 -82.5 -117.5 -77.5 {name=vdda dir=inout}
 L 4 -120 -80 -100 -80 {}
 T {vdda} -95 -86 0 0 0.15 0.15 {}
@@ -41,6 +41,12 @@ T {force_low} -95 54 0 0 0.15 0.15 {}
 B 5 -122.5 77.5 -117.5 82.5 {name=en dir=in}
 L 4 -120 80 -100 80 {}
 T {en} -95 74 0 0 0.15 0.15 {}
+B 5 -122.5 97.5 -117.5 102.5 {name=vbp dir=in}
+L 4 -120 100 -100 100 {}
+T {vbp} -95 94 0 0 0.15 0.15 {}
+B 5 -122.5 117.5 -117.5 122.5 {name=vbn dir=in}
+L 4 -120 120 -100 120 {}
+T {vbn} -95 114 0 0 0.15 0.15 {}
 B 5 117.5 -82.5 122.5 -77.5 {name=pulse dir=out}
 L 4 100 -80 120 -80 {}
 T {pulse} 95 -86 0 1 0.15 0.15 {}
