@@ -17,11 +17,12 @@ import spicerun  # noqa: E402
 from tools import benchpost, delays, model, waveform  # noqa: E402
 
 # Block run: measure from the first tap 0 edge 15 ns after the ring's release, with arm
-# windows 3 ns wide around their edges, and select the next tap 2 ns after the later edge
-# of the tap before
+# windows 4 ns wide around their edges, and select the next tap 1.5 ns after the later edge
+# of the tap before. The close path takes up to 1.9 ns at ss_cold through the pulser's
+# mirror, so a narrower window would shut before its edge.
 SETTLE = 15e-9
-WINDOW = 1.5e-9
-CHANGE_DELAY = 2e-9
+WINDOW = 2e-9
+CHANGE_DELAY = 1.5e-9
 
 # select, polarity and arm lines
 LINE_EDGE_NS = 0.1

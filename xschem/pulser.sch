@@ -42,28 +42,13 @@ C {lab_pin.sym} 190 -930 0 0 {name=l506 lab=vss}
 C {lab_pin.sym} 190 -910 0 0 {name=l507 lab=vbp}
 C {lab_pin.sym} 190 -890 0 0 {name=l508 lab=vbn}
 C {lab_pin.sym} 190 -870 0 0 {name=l509 lab=vdda}
-T {the ring's own stage, hold tied off, so its node moves as a ring node does at every corner} 190 -1010 0 0 0.2 0.2 {}
+T {the ring's own stage, hold tied off. Its node carries no next stage, because the lighter node halves the stage's own rise and fall difference at ss_cold and ff_hot} 190 -1030 0 0 0.2 0.2 {}
 C {lab_pin.sym} 410 -950 2 0 {name=l510 lab=mirror_node}
 C {lab_pin.sym} 410 -910 2 0 {name=l511 lab=mirror_b}
 N 410 -930 520 -930 {lab=mirror_a}
 C {lab_wire.sym} 470 -930 0 0 {name=l570 lab=mirror_a}
 N 520 -930 520 -900 {lab=mirror_a}
 N 520 -900 580 -900 {lab=mirror_a}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 -1100 0 0 {name=MMLP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 -1100 0 0 {name=l512 lab=mirror_node}
-C {lab_pin.sym} 480 -1130 2 0 {name=l513 lab=vdda}
-C {lab_pin.sym} 480 -1100 2 0 {name=l514 lab=vdda}
-C {lab_pin.sym} 480 -1070 2 0 {name=l515 lab=mirror_load}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 -1100 0 0 {name=MMLN l=0.13u w=0.95u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 600 -1100 0 0 {name=l516 lab=mirror_node}
-C {lab_pin.sym} 640 -1130 2 0 {name=l517 lab=mirror_load}
-C {lab_pin.sym} 640 -1100 2 0 {name=l518 lab=vss}
-C {lab_pin.sym} 640 -1070 2 0 {name=l519 lab=vss}
-T {next stage's switch gates, as on a ring node} 440 -1170 0 0 0.2 0.2 {}
-C {capa.sym} 760 -1080 0 0 {name=CMN m=1 value=0.5f}
-C {lab_pin.sym} 760 -1110 0 0 {name=l520 lab=mirror_node}
-C {lab_pin.sym} 760 -1050 0 0 {name=l521 lab=vss}
-T {link wire beyond the stage's own estimate} 700 -1170 0 0 0.2 0.2 {}
 C {capa.sym} 460 -850 0 0 {name=CMA m=1 value=8f}
 C {lab_pin.sym} 460 -880 0 0 {name=l522 lab=mirror_a}
 C {lab_pin.sym} 460 -820 0 0 {name=l523 lab=vss}
