@@ -69,16 +69,19 @@ Loop filter
    0.25 pF across ``vctrl``. The node between R and C1 is ``mid``.
 
 Mux
-   A 33:1 tree of transmission gates, 6 groups of 6, with dummy slots 33 to 35
-   tied to ``vss`` so that every group node carries the same load. Two inverters
-   buffer the output, the first with its threshold set low so that rising and
-   falling edges come through within 1.5 ps of each other.
+   Every A tap drives one tap driver (a 1.0/0.5 µm inverter), so a tap's A buffer
+   sees the same load whether its tap is selected or not. The drivers feed a 33:1
+   tree of transmission gates, 6 groups of 6, with dummy slots 33 to 35 tied to
+   ``vss`` so that every group node carries the same load. One unit inverter
+   drives ``mout``, which therefore has the polarity of the selected tap.
 
 Pulser
    The opening detector makes a set pulse on ``b0`` rising while ``arm_open`` is
-   high. The closing path takes ``mout`` through two unit inverters (true) and
-   through one weaker inverter with a cross-coupled pair (complement), and two
-   identical transmission gates pick one by ``pol``. The reset-dominant NOR/AOI
+   high. The closing path first passes ``mout`` through a mirror of the tap path
+   (Tap path), whose output ``close_in`` has the opposite polarity to the tap. It
+   then takes ``close_in`` through two unit inverters (``close_t``) and through one
+   weaker inverter with a cross-coupled pair (``close_tb``), and two identical
+   transmission gates pick one by ``pol``, ``close_tb`` when ``pol`` is low. The reset-dominant NOR/AOI
    latch is reset by the closing detector and, with no clock in the path, by
    ``force_low`` high or ``en`` low. Two inverters drive the 20 fF gm-cell switch.
    The opening detector takes ``b0`` through two small inverters, so that
@@ -272,8 +275,87 @@ pulser's clock driver about 200 ps later, which moves the arm windows but no
 width.
 
 The planted mux fault exchanges the inputs of slots 1 and 3 of mux group 1 (taps
-7 and 9). Every close stays inside its arm window, and codes 7, 9, 40, 42, 73, 75,
-106 and 108 move by 2 LSB, so the model's INL rises to 2.273 LSB at tt.
+7 and 9) behind their tap drivers. Every close stays inside its arm window, and
+codes 7, 9, 40, 42, 73, 75, 106 and 108 move by 2 LSB, so the model's INL rose to
+2.273 LSB at tt in run C, before the tap drivers.
+
+Tap path
+--------
+
+A closing edge leaves its ring node through the tap's A buffer and tap driver,
+passes the transmission-gate tree and the mux output inverter, and reaches the
+pulser. Consecutive codes close on edges of opposite direction, so a difference
+between the path's rising and falling delay alternates with the code and
+appears in full as the odd-even term of the widths. The A buffer reads the slow
+ring node through a threshold that moves against the node's midpoint from corner
+to corner: with a tap driver as its only gate load its tap edge rises about 19 ps
+later than it falls at tt and 23 ps later at ff_hot, but 22 ps earlier at
+ss_cold. No sizing of the stages behind it balances all three corners.
+
+The pulser therefore repeats the tap path with every stage carrying the opposite
+edge (the mirror). ``mout`` drives a unit inverter and then a copy of the ring
+stage on ``vbp`` and ``vbn``, whose node rises when the selected ring node falls.
+That stage's own A buffer reads its node with a tap's load (8 fF and a tap
+driver), and a copy of the tap driver drives a copy of the selected branch of the
+tree (one on gate at each level and five off gates on each node) into a copy of
+the mux output inverter. For either direction of the closing edge, each stage
+type of the tap path then passes one rising and one falling edge, so the
+differences between pull-up and pull-down cancel at every corner, and the
+mirror's ring stage follows the ring's starving currents. The mirror's stage
+node carries no next stage. Loaded as a ring node is, the stage's own rise and
+fall difference reached about 25 ps at ss_cold and ff_hot, and the lighter node
+roughly halves it.
+
+The mirror adds about 0.7 ns to the close path at tt and 1.1 ns at ss_cold, and
+so to the offset. The model bench's block run opens each arm window 2 ns ahead
+of its edge and closes it 2 ns after, which the close path at ss_cold needs.
+
+These are the model bench's figures (``signoff sim signoff/dator.toml model
+--corner CORNER``) before the change (run C) and after it (runs T1 to T3, on
+commit "Leave the next-stage load off the mirror's ring stage node, and widen
+the model bench's arm windows for the longer close path").
+
+TAP_TABLE
+
+Mismatch of the tap path
+------------------------
+
+The delay of each device of tap 7's path was found against its threshold at tt,
+with a source of one sigma in series with its gate (3.9 mV over the square root
+of W·L in µm² for NMOS, 2.2 mV for PMOS), in block runs of ring, bias, mux and
+pulser with tap 7 held selected. These runs were made while designing and are not
+a bench of the project.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Sigma (mV)
+     - Close delay, rising tap (ps)
+     - Close delay, falling tap (ps)
+   * - A buffer NMOS, 0.24/0.13 µm
+     - 22.1
+     - 0
+     - 10.0
+   * - A buffer PMOS, 0.42/0.13 µm
+     - 9.4
+     - 4.6
+     - 0
+   * - tap driver NMOS, 0.5/0.13 µm
+     - 15.3
+     - 5.3
+     - 0
+   * - tap driver PMOS, 1.0/0.13 µm
+     - 6.1
+     - 0
+     - 1.7
+SENS_TG
+
+A step closes on one rising and one falling tap edge of two different taps, so
+these give a step sigma of about STEP_SIGMA ps from the tap path alone, against
+about 12 ps (0.08 LSB). The A buffer's NMOS sets most of it, and its size is the
+ring's, which must grow together with the B buffer and the drawn stage. That is
+still open.
 
 Benches that start locked
 -------------------------
@@ -369,11 +451,11 @@ The count is of MOS instances in the netlists that ``make`` writes.
    * - lpf
      - 0
    * - mux
-     - 112
-   * - pulser
-     - 72
+     - 176
+   * - pulser, with its mirror's ring stage
+     - 99
    * - Total
-     - 616
+     - 707
 
 The benches add nine kit buffers (36 transistors) on ``en``, ``oe`` and ``code``.
 
@@ -776,6 +858,29 @@ Skew of the ring stage and its tap buffers
 
 Design failures
 ---------------
+
+The first three entries come from block runs of ring, bias, mux and pulser with
+one tap held selected, made while designing the tap path and not kept as a bench.
+The close path's difference is the falling tap's close delay less the rising
+tap's.
+
+Tap drivers alone
+   With a tap driver behind every A buffer and one inverter at the mux output,
+   the close path's difference was -8, +39 and -31 ps at tt, ss_cold and ff_hot,
+   because the A buffer's own difference changes sign at ss_cold. The mirror in
+   the pulser (Tap path) cancels it.
+
+Mirror from two ring stages
+   The first mirror drove a ring stage straight from ``mout`` and read a second
+   ring stage behind it. Driven by that sharp edge, the first stage's node fell
+   25 ps sooner than it rose at ss_cold, and the close path's difference stayed
+   at +32 ps there. One unit inverter and one ring stage replaced the pair.
+
+Mirror stage loaded as a ring node
+   With the next stage's switch gates on its node, the mirror's ring stage put
+   27 ps of rise against fall into the close path at ff_hot, where the close
+   path's difference reached +33 ps. The stage node now carries only the stage's
+   own buffers, which gives +6, +5 and +16 ps at tt, ss_cold and ff_hot.
 
 Ring too slow with wire on its nodes
    With 3 fF on every ring node, the first ring reached 100 MHz at tt only with
