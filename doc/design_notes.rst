@@ -81,8 +81,8 @@ Pulser
    (Tap path), whose output ``close_in`` has the opposite polarity to the tap. It
    then takes ``close_in`` through two unit inverters (``close_t``) and through one
    weaker inverter with a cross-coupled pair (``close_tb``), and two identical
-   transmission gates pick one by ``pol``, ``close_tb`` when ``pol`` is low. The reset-dominant NOR/AOI
-   latch is reset by the closing detector and, with no clock in the path, by
+   transmission gates pick one by ``pol``, ``close_tb`` when ``pol`` is low. The
+   reset-dominant NOR/AOI latch is reset by the closing detector and, with no clock in the path, by
    ``force_low`` high or ``en`` low. Two inverters drive the 20 fF gm-cell switch.
    The opening detector takes ``b0`` through two small inverters, so that
    ``b0`` carries the same load at every edge whether the detector is armed or
@@ -288,9 +288,10 @@ pulser. Consecutive codes close on edges of opposite direction, so a difference
 between the path's rising and falling delay alternates with the code and
 appears in full as the odd-even term of the widths. The A buffer reads the slow
 ring node through a threshold that moves against the node's midpoint from corner
-to corner: with a tap driver as its only gate load its tap edge rises about 19 ps
-later than it falls at tt and 23 ps later at ff_hot, but 22 ps earlier at
-ss_cold. No sizing of the stages behind it balances all three corners.
+to corner. With a tap driver as its only gate load, its rising tap edge takes
+about 19 ps longer than its falling one at tt and 23 ps longer at ff_hot, but
+22 ps less at ss_cold. No sizing of the stages behind it balances all three
+corners.
 
 The pulser therefore repeats the tap path with every stage carrying the opposite
 edge (the mirror). ``mout`` drives a unit inverter and then a copy of the ring
@@ -298,24 +299,70 @@ stage on ``vbp`` and ``vbn``, whose node rises when the selected ring node falls
 That stage's own A buffer reads its node with a tap's load (8 fF and a tap
 driver), and a copy of the tap driver drives a copy of the selected branch of the
 tree (one on gate at each level and five off gates on each node) into a copy of
-the mux output inverter. For either direction of the closing edge, each stage
-type of the tap path then passes one rising and one falling edge, so the
-differences between pull-up and pull-down cancel at every corner, and the
-mirror's ring stage follows the ring's starving currents. The mirror's stage
-node carries no next stage. Loaded as a ring node is, the stage's own rise and
-fall difference reached about 25 ps at ss_cold and ff_hot, and the lighter node
+the mux output inverter. For either direction of the closing edge, each of
+these stages then passes one rising and one falling edge, so their differences
+between pull-up and pull-down cancel at every corner, and the mirror's ring stage
+follows the ring's starving currents. The unit inverter and the ring stage have
+no partner, and their own difference remains. The mirror's stage node therefore
+carries no next stage. Loaded as a ring node is, the stage's own rise and fall
+difference reached about 25 ps at ss_cold and ff_hot, and the lighter node
 roughly halves it.
 
-The mirror adds about 0.7 ns to the close path at tt and 1.1 ns at ss_cold, and
-so to the offset. The model bench's block run opens each arm window 2 ns ahead
-of its edge and closes it 2 ns after, which the close path at ss_cold needs.
+The mirror moves the offset from 232 to 767 ps at tt and from 444 to 1212 ps at
+ss_cold. The model bench's block run opens each arm window 2 ns ahead of its edge
+and closes it 2 ns after, because the close path at ss_cold takes about 1.9 ns
+from the ring node to the closing detector.
 
 These are the model bench's figures (``signoff sim signoff/dator.toml model
 --corner CORNER``) before the change (run C) and after it (runs T1 to T3, on
 commit "Leave the next-stage load off the mirror's ring stage node, and widen
-the model bench's arm windows for the longer close path").
+the model bench's arm windows for the longer close path", whose circuit later
+commits keep).
 
-TAP_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (model, from block runs on the extracted core)
+     - tt, C and T1
+     - ss_cold, C and T2
+     - ff_hot, C and T3
+   * - odd-even term (LSB)
+     - 0.282, 0.006
+     - 0.087, -0.007
+     - 0.314, -0.012
+   * - INL, all 128 codes (LSB)
+     - 0.289, 0.024
+     - 0.110, 0.019
+     - 0.314, 0.029
+   * - agreement with the transistors at code 64 (LSB)
+     - 0.103, 0.005
+     - 0.064, 0.029
+     - 0.058, 0.008
+   * - close path rise against fall, step to code 33 (LSB)
+     - -0.273, +0.003
+     - -0.096, -0.012
+     - -0.245, +0.085
+   * - A buffer, rising and falling tap (ps)
+     - 270.9, 250.4 and 189.7, 171.1
+     - 307.3, 340.6 and 212.0, 234.2
+     - 238.5, 208.3 and 153.8, 131.1
+   * - pulser, rising and falling tap (ps), T runs
+     - 984.9, 999.0
+     - 1536.4, 1505.3
+     - 720.1, 762.0
+   * - offset of the model (ps)
+     - 231.6, 767.1
+     - 444.3, 1212.0
+     - 139.9, 546.4
+
+At ff_hot the close path's rise and fall difference of +0.085 LSB (falling tap
+later) offsets most of the ring's own stage asymmetry (-0.071 LSB), so the
+odd-even term stays small there too. The A buffer's own difference is unchanged
+in kind (the mirror cancels it rather than removing it), and it is smaller than
+in run C because a tap driver is its only gate. The power bench at tt gave
+360.6 µW of analog power against 329.5 µW in run C (run T4, ``signoff sim
+signoff/dator.toml power --corner tt`` with the same circuit), for the 33 tap
+drivers and the mirror.
 
 Mismatch of the tap path
 ------------------------
@@ -349,13 +396,23 @@ a bench of the project.
      - 6.1
      - 0
      - 1.7
-SENS_TG
+   * - tap and group gates, 0.5/0.13 and 1.0/0.13 µm
+     - 15.3, 6.1
+     - under 0.1
+     - under 0.1
 
 A step closes on one rising and one falling tap edge of two different taps, so
-these give a step sigma of about STEP_SIGMA ps from the tap path alone, against
-about 12 ps (0.08 LSB). The A buffer's NMOS sets most of it, and its size is the
-ring's, which must grow together with the B buffer and the drawn stage. That is
-still open.
+these give a step sigma of about 12.3 ps (0.081 LSB) from the tap path's
+thresholds alone, against 12 ps, before the current factor and the absolute
+width and length terms, which were not simulated. The A buffer's NMOS sets most
+of it. That device belongs to the ring stage, so it can only grow together with
+the B buffer and the drawn stage, which slows the ring. That is still open.
+
+The mirror carries a copy of the same devices for every code, so its own
+mismatch shifts every rising close against every falling one in a sample. With
+the figures above that term has a sigma of about 12 ps in the close path's
+difference, or about 0.08 LSB in the odd-even term. The mirror's devices cannot be
+made larger alone, because they must stay copies of the tap path's.
 
 Benches that start locked
 -------------------------

@@ -307,9 +307,13 @@ DNL benches' settings.
        polarity paths of identical stages, a replica that centres the stage's
        threshold), and the devices that set a step sized for a step sigma of
        at most 0.08 LSB.
-     - To come, after the model: the error split per block and corner, and the
-       dnl bench at every corner and in four samples. The row dnl_mismatch is
-       listed.
+     - Tap drivers in the mux and a mirror of the tap path in the pulser
+       (design notes, Tap path): the model's odd-even term is 0.006, -0.007
+       and -0.012 LSB at tt, ss_cold and ff_hot (runs T1 to T3). The step
+       sigma of the tap path's thresholds is about 0.081 LSB, set by the A
+       buffer's NMOS, which is still to be resized with the drawn stage. The
+       dnl bench at every corner and in four samples is still to be run. The
+       rows dnl_mismatch and tap_path_mismatch are listed.
    * - R20
      - Code 64 closes on a rising A-tap edge of tap 31. A model whose ring run
        loads every tap as unselected and whose mux run starts from an ideal

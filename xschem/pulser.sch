@@ -53,6 +53,7 @@ C {capa.sym} 460 -850 0 0 {name=CMA m=1 value=8f}
 C {lab_pin.sym} 460 -880 0 0 {name=l522 lab=mirror_a}
 C {lab_pin.sym} 460 -820 0 0 {name=l523 lab=vss}
 T {tap bus wire, as in the top netlist} 400 -790 0 0 0.2 0.2 {}
+T {B tap wire} 380 -1060 0 0 0.2 0.2 {}
 C {capa.sym} 420 -990 0 0 {name=CMB m=1 value=4f}
 C {lab_pin.sym} 420 -1020 0 0 {name=l524 lab=mirror_b}
 C {lab_pin.sym} 420 -960 0 0 {name=l525 lab=vss}

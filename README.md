@@ -62,8 +62,27 @@ bench measured on transistors at the same corner. Each figure names its run:
 - X: `make crossings` (ring and bias sweep and loop bench at the six crossed
   corners) on the drawn core of commit "Table reference shift for the balanced
   pump".
+- T1 to T3: `signoff sim signoff/dator.toml model` at tt, ss_cold and ff_hot of
+  commit "Leave the next-stage load off the mirror's ring stage node, and widen
+  the model bench's arm windows for the longer close path", after the tap path
+  got its tap drivers and its mirror (design notes, Tap path). T4: `signoff sim
+  signoff/dator.toml power --corner tt` with the same circuit. T5: the model
+  bench at tt on a copy with the planted mux fault applied. T6: the whole
+  `signoff run signoff/core.toml` of the same commit.
 
 `signoff/pending` lists every row that is not met, with its reason.
+
+The rows below are run C's, made before the tap path changed. Only these have
+been run on the new tap path:
+
+| Row (runs T1 to T6) | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| INL of all 128 codes (LSB), model | 1 | 0.024 | 0.019 | 0.029 |
+| Model against transistors at code 64 (LSB) | 0.5 | 0.005 | 0.029 | 0.008 |
+| Odd-even term of the widths (LSB), model, reported | | 0.006 | -0.007 | -0.012 |
+| Analog power at 1.2 V, 27 C (uW), transistors | 400 | 360.6 | | |
+| Model INL with the planted mux fault (LSB) | over 1 | FAULT_INL | | |
+| core.toml (DRC, LVS, spacing) | SIGNOFF PASS | CORE_VERDICT | | |
 
 | Row (run C) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
