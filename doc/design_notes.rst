@@ -277,7 +277,8 @@ width.
 The planted mux fault exchanges the inputs of slots 1 and 3 of mux group 1 (taps
 7 and 9) behind their tap drivers. Every close stays inside its arm window, and
 codes 7, 9, 40, 42, 73, 75, 106 and 108 move by 2 LSB, so the model's INL rose to
-2.273 LSB at tt in run C, before the tap drivers.
+2.273 LSB at tt in run C, before the tap drivers, and to 2.018 LSB with them (run
+T5, the model bench at tt on a patched copy).
 
 Tap path
 --------
