@@ -69,7 +69,7 @@ C {lab_pin.sym} 320 30 2 0 {name=l13 lab=vss}
 N 320 -60 320 -30 {lab=a}
 N 320 -30 320 0 {lab=a}
 N 320 -30 420 -30 {lab=a}
-T {tap A to the mux input and 10 fF, P to N ratio centres the tap skew at tt} 440 -110 0 0 0.2 0.2 {}
+T {tap A to its tap driver in the mux and 8 fF of bus, kept small for the ring node. The pulser's mirror holds a copy of this stage, so change both together} 440 -110 0 0 0.2 0.2 {}
 N 260 30 260 150 {lab=out}
 N 260 150 260 270 {lab=out}
 N 260 150 280 150 {lab=out}
