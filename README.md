@@ -70,17 +70,25 @@ bench measured on transistors at the same corner. Each figure names its run:
   bench at tt on a copy with the planted mux fault applied. T6: the whole
   `signoff run signoff/core.toml` on the same ring and bias, which the tap path's
   commits leave unchanged.
+- T7: `signoff sim signoff/dator.toml sweep` at each corner, and T8:
+  `signoff sim signoff/dator.toml dnl --samples 0` (no mismatch samples) at each
+  corner, both with the circuit of runs T1 to T3.
 
 `signoff/pending` lists every row that is not met, with its reason.
 
 The rows below are run C's, made before the tap path changed. Only these have
 been run on the new tap path:
 
-| Row (runs T1 to T6) | Limit | tt | ss_cold | ff_hot |
+| Row (runs T1 to T8) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | INL of all 128 codes (LSB), model | 1 | 0.024 | 0.019 | 0.029 |
 | Model against transistors at code 64 (LSB) | 0.5 | 0.005 | 0.029 | 0.008 |
 | Odd-even term of the widths (LSB), model, reported | | 0.006 | -0.007 | -0.012 |
+| LSB (ps), transistors (T7) | 146.955 to 156.045 | 151.44 | 151.58 | 151.54 |
+| Offset (ps), transistors, reported (T7) | | 773.5 | 1213.7 | 543.1 |
+| Bad pulses of the sweep, transistors (T7) | 0 | 0 | 0 | 0 |
+| INL of the 21-code sweep (LSB), transistors (T7) | 1 at tt | 0.093 | 0.171 | 0.152 |
+| DNL, codes 16 to 50 (LSB), transistors (T8) | 0.5 | 0.143 | not finished | 0.141 |
 | Analog power at 1.2 V, 27 C (uW), transistors | 400 | 360.6 | | |
 | Model INL with the planted mux fault (LSB), caught | over 1 | 2.018 | | |
 | `signoff run signoff/core.toml` (DRC, LVS, spacing) | SIGNOFF PASS | SIGNOFF PASS | | |
