@@ -365,11 +365,12 @@ in run C because a tap driver is its only gate. The power bench at tt gave
 signoff/dator.toml power --corner tt`` with the same circuit), for the 33 tap
 drivers and the mirror.
 
-On the whole circuit the DNL of codes 16 to 50 is 0.143 LSB at tt and 0.141 LSB
-at ff_hot without mismatch (run T8), against 0.362 and 0.371 LSB in run C, and
-the 21-code sweep has no bad pulse at any corner, with an INL of 0.093, 0.171 and
-0.152 LSB at tt, ss_cold and ff_hot (run T7, 0.353, 0.143 and 0.387 in run C).
-The sweep's INL at ss_cold is the one figure that rose.
+On the whole circuit the DNL of codes 16 to 50 is 0.143, 0.193 and 0.141 LSB at
+tt, ss_cold and ff_hot without mismatch (run T8), against 0.362, 0.174 and
+0.371 LSB in run C, and the 21-code sweep has no bad pulse at any corner, with an
+INL of 0.093, 0.171 and 0.152 LSB (run T7, 0.353, 0.143 and 0.387 in run C). At
+ss_cold, where run C's odd-even term was already small, the DNL and the sweep's
+INL rose a little, and what sets them there has not been split yet.
 
 Mismatch of the tap path
 ------------------------

@@ -312,8 +312,8 @@ DNL benches' settings.
        and -0.012 LSB at tt, ss_cold and ff_hot (runs T1 to T3). The step
        sigma of the tap path's thresholds is about 0.081 LSB, set by the A
        buffer's NMOS, which is still to be resized with the drawn stage. The
-       dnl bench without samples gives 0.143 LSB at tt and 0.141 LSB at
-       ff_hot (run T8). Its four mismatch samples are still to be run. The
+       dnl bench without samples gives 0.143, 0.193 and 0.141 LSB at tt,
+       ss_cold and ff_hot (run T8). Its four mismatch samples are still to be run. The
        rows dnl_mismatch and tap_path_mismatch are listed.
    * - R20
      - Code 64 closes on a rising A-tap edge of tap 31. A model whose ring run

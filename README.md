@@ -88,7 +88,7 @@ been run on the new tap path:
 | Offset (ps), transistors, reported (T7) | | 773.5 | 1213.7 | 543.1 |
 | Bad pulses of the sweep, transistors (T7) | 0 | 0 | 0 | 0 |
 | INL of the 21-code sweep (LSB), transistors (T7) | 1 at tt | 0.093 | 0.171 | 0.152 |
-| DNL, codes 16 to 50 (LSB), transistors (T8) | 0.5 | 0.143 | not finished | 0.141 |
+| DNL, codes 16 to 50 (LSB), transistors (T8) | 0.5 | 0.143 | 0.193 | 0.141 |
 | Analog power at 1.2 V, 27 C (uW), transistors | 400 | 360.6 | | |
 | Model INL with the planted mux fault (LSB), caught | over 1 | 2.018 | | |
 | `signoff run signoff/core.toml` (DRC, LVS, spacing) | SIGNOFF PASS | SIGNOFF PASS | | |
