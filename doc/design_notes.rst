@@ -69,17 +69,20 @@ Loop filter
    0.25 pF across ``vctrl``. The node between R and C1 is ``mid``.
 
 Mux
-   A 33:1 tree of transmission gates, 6 groups of 6, with dummy slots 33 to 35
-   tied to ``vss`` so that every group node carries the same load. Two inverters
-   buffer the output, the first with its threshold set low so that rising and
-   falling edges come through within 1.5 ps of each other.
+   Every A tap drives one tap driver (a 1.0/0.5 µm inverter), so a tap's A buffer
+   sees the same load whether its tap is selected or not. The drivers feed a 33:1
+   tree of transmission gates, 6 groups of 6, with dummy slots 33 to 35 tied to
+   ``vss`` so that every group node carries the same load. One unit inverter
+   drives ``mout``, which therefore has the polarity of the selected tap.
 
 Pulser
    The opening detector makes a set pulse on ``b0`` rising while ``arm_open`` is
-   high. The closing path takes ``mout`` through two unit inverters (true) and
-   through one weaker inverter with a cross-coupled pair (complement), and two
-   identical transmission gates pick one by ``pol``. The reset-dominant NOR/AOI
-   latch is reset by the closing detector and, with no clock in the path, by
+   high. The closing path first passes ``mout`` through a mirror of the tap path
+   (Tap path), whose output ``close_in`` has the opposite polarity to the tap. It
+   then takes ``close_in`` through two unit inverters (``close_t``) and through one
+   weaker inverter with a cross-coupled pair (``close_tb``), and two identical
+   transmission gates pick one by ``pol``, ``close_tb`` when ``pol`` is low. The
+   reset-dominant NOR/AOI latch is reset by the closing detector and, with no clock in the path, by
    ``force_low`` high or ``en`` low. Two inverters drive the 20 fF gm-cell switch.
    The opening detector takes ``b0`` through two small inverters, so that
    ``b0`` carries the same load at every edge whether the detector is armed or
@@ -272,8 +275,152 @@ pulser's clock driver about 200 ps later, which moves the arm windows but no
 width.
 
 The planted mux fault exchanges the inputs of slots 1 and 3 of mux group 1 (taps
-7 and 9). Every close stays inside its arm window, and codes 7, 9, 40, 42, 73, 75,
-106 and 108 move by 2 LSB, so the model's INL rises to 2.273 LSB at tt.
+7 and 9) behind their tap drivers. Every close stays inside its arm window, and
+codes 7, 9, 40, 42, 73, 75, 106 and 108 move by 2 LSB, so the model's INL rose to
+2.273 LSB at tt in run C, before the tap drivers, and to 2.018 LSB with them (run
+T5, the model bench at tt on a patched copy).
+
+Tap path
+--------
+
+A closing edge leaves its ring node through the tap's A buffer and tap driver,
+passes the transmission-gate tree and the mux output inverter, and reaches the
+pulser. Consecutive codes close on edges of opposite direction, so a difference
+between the path's rising and falling delay alternates with the code and
+appears in full as the odd-even term of the widths. The A buffer reads the slow
+ring node through a threshold that moves against the node's midpoint from corner
+to corner. With a tap driver as its only gate load, its rising tap edge takes
+about 19 ps longer than its falling one at tt and 23 ps longer at ff_hot, but
+22 ps less at ss_cold. No sizing of the stages behind it balances all three
+corners.
+
+The pulser therefore repeats the tap path with every stage carrying the opposite
+edge (the mirror). ``mout`` drives a unit inverter and then a copy of the ring
+stage on ``vbp`` and ``vbn``, whose node rises when the selected ring node falls.
+That stage's own A buffer reads its node with a tap's load (8 fF and a tap
+driver), and a copy of the tap driver drives a copy of the selected branch of the
+tree (one on gate at each level and five off gates on each node) into a copy of
+the mux output inverter. For either direction of the closing edge, each of
+these stages then passes one rising and one falling edge, so their differences
+between pull-up and pull-down cancel at every corner, and the mirror's ring stage
+follows the ring's starving currents. The unit inverter and the ring stage have
+no partner, and their own difference remains. The mirror's stage node therefore
+carries no next stage. Loaded as a ring node is, the stage's own rise and fall
+difference reached about 25 ps at ss_cold and ff_hot, and the lighter node
+roughly halves it.
+
+The mirror moves the offset from 232 to 767 ps at tt and from 444 to 1212 ps at
+ss_cold. The model bench's block run opens each arm window 2 ns ahead of its edge
+and closes it 2 ns after, because the close path at ss_cold takes about 1.9 ns
+from the ring node to the closing detector.
+
+These are the model bench's figures (``signoff sim signoff/dator.toml model
+--corner CORNER``) before the change (run C) and after it (runs T1 to T3, on
+commit "Leave the next-stage load off the mirror's ring stage node, and widen
+the model bench's arm windows for the longer close path", whose circuit later
+commits keep).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (model, from block runs on the extracted core)
+     - tt, C and T1
+     - ss_cold, C and T2
+     - ff_hot, C and T3
+   * - odd-even term (LSB)
+     - 0.282, 0.006
+     - 0.087, -0.007
+     - 0.314, -0.012
+   * - INL, all 128 codes (LSB)
+     - 0.289, 0.024
+     - 0.110, 0.019
+     - 0.314, 0.029
+   * - agreement with the transistors at code 64 (LSB)
+     - 0.103, 0.005
+     - 0.064, 0.029
+     - 0.058, 0.008
+   * - close path rise against fall, step to code 33 (LSB)
+     - -0.273, +0.003
+     - -0.096, -0.012
+     - -0.245, +0.085
+   * - A buffer, rising and falling tap (ps)
+     - 270.9, 250.4 and 189.7, 171.1
+     - 307.3, 340.6 and 212.0, 234.2
+     - 238.5, 208.3 and 153.8, 131.1
+   * - pulser, rising and falling tap (ps), T runs
+     - 984.9, 999.0
+     - 1536.4, 1505.3
+     - 720.1, 762.0
+   * - offset of the model (ps)
+     - 231.6, 767.1
+     - 444.3, 1212.0
+     - 139.9, 546.4
+
+At ff_hot the close path's rise and fall difference of +0.085 LSB (falling tap
+later) offsets most of the ring's own stage asymmetry (-0.071 LSB), so the
+odd-even term stays small there too. The A buffer's own difference is unchanged
+in kind (the mirror cancels it rather than removing it), and it is smaller than
+in run C because a tap driver is its only gate. The power bench at tt gave
+360.6 µW of analog power against 329.5 µW in run C (run T4, ``signoff sim
+signoff/dator.toml power --corner tt`` with the same circuit), for the 33 tap
+drivers and the mirror.
+
+On the whole circuit the DNL of codes 16 to 50 is 0.143, 0.193 and 0.141 LSB at
+tt, ss_cold and ff_hot without mismatch (run T8), against 0.362, 0.174 and
+0.371 LSB in run C, and the 21-code sweep has no bad pulse at any corner, with an
+INL of 0.093, 0.171 and 0.152 LSB (run T7, 0.353, 0.143 and 0.387 in run C). At
+ss_cold, where run C's odd-even term was already small, the DNL and the sweep's
+INL rose a little, and what sets them there has not been split yet.
+
+Mismatch of the tap path
+------------------------
+
+The delay of each device of tap 7's path was found against its threshold at tt,
+with a source of one sigma in series with its gate (3.9 mV over the square root
+of W·L in µm² for NMOS, 2.2 mV for PMOS), in block runs of ring, bias, mux and
+pulser with tap 7 held selected. These runs were made while designing and are not
+a bench of the project.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Sigma (mV)
+     - Close delay, rising tap (ps)
+     - Close delay, falling tap (ps)
+   * - A buffer NMOS, 0.24/0.13 µm
+     - 22.1
+     - 0
+     - 10.0
+   * - A buffer PMOS, 0.42/0.13 µm
+     - 9.4
+     - 4.6
+     - 0
+   * - tap driver NMOS, 0.5/0.13 µm
+     - 15.3
+     - 5.3
+     - 0
+   * - tap driver PMOS, 1.0/0.13 µm
+     - 6.1
+     - 0
+     - 1.7
+   * - tap and group gates, 0.5/0.13 and 1.0/0.13 µm
+     - 15.3, 6.1
+     - under 0.1
+     - under 0.1
+
+A step closes on one rising and one falling tap edge of two different taps, so
+these give a step sigma of about 12.3 ps (0.081 LSB) from the tap path's
+thresholds alone, against 12 ps, before the current factor and the absolute
+width and length terms, which were not simulated. The A buffer's NMOS sets most
+of it. That device belongs to the ring stage, so it can only grow together with
+the B buffer and the drawn stage, which slows the ring. That is still open.
+
+The mirror carries a copy of the same devices for every code, so its own
+mismatch shifts every rising close against every falling one in a sample. With
+the figures above that term has a sigma of about 12 ps in the close path's
+difference, or about 0.08 LSB in the odd-even term. The mirror's devices cannot be
+made larger alone, because they must stay copies of the tap path's.
 
 Benches that start locked
 -------------------------
@@ -418,11 +565,11 @@ The count is of MOS instances in the netlists that ``make`` writes.
    * - lpf
      - 0
    * - mux
-     - 112
-   * - pulser
-     - 72
+     - 176
+   * - pulser, with its mirror's ring stage
+     - 99
    * - Total
-     - 616
+     - 707
 
 The benches add nine kit buffers (36 transistors) on ``en``, ``oe`` and ``code``.
 
@@ -825,6 +972,29 @@ Skew of the ring stage and its tap buffers
 
 Design failures
 ---------------
+
+The first three entries come from block runs of ring, bias, mux and pulser with
+one tap held selected, made while designing the tap path and not kept as a bench.
+The close path's difference is the falling tap's close delay less the rising
+tap's.
+
+Tap drivers alone
+   With a tap driver behind every A buffer and one inverter at the mux output,
+   the close path's difference was -8, +39 and -31 ps at tt, ss_cold and ff_hot,
+   because the A buffer's own difference changes sign at ss_cold. The mirror in
+   the pulser (Tap path) cancels it.
+
+Mirror from two ring stages
+   The first mirror drove a ring stage straight from ``mout`` and read a second
+   ring stage behind it. Driven by that sharp edge, the first stage's node fell
+   25 ps sooner than it rose at ss_cold, and the close path's difference stayed
+   at +32 ps there. One unit inverter and one ring stage replaced the pair.
+
+Mirror stage loaded as a ring node
+   With the next stage's switch gates on its node, the mirror's ring stage put
+   27 ps of rise against fall into the close path at ff_hot, where the close
+   path's difference reached +33 ps. The stage node now carries only the stage's
+   own buffers, which gives +6, +5 and +16 ps at tt, ss_cold and ff_hot.
 
 Ring too slow with wire on its nodes
    With 3 fF on every ring node, the first ring reached 100 MHz at tt only with
