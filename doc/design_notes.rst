@@ -372,6 +372,58 @@ INL of 0.093, 0.171 and 0.152 LSB (run T7, 0.353, 0.143 and 0.387 in run C). At
 ss_cold, where run C's odd-even term was already small, the DNL and the sweep's
 INL rose a little, and what sets them there has not been split yet.
 
+DNL in mismatch
+---------------
+
+The four fixed-seed samples at tt were run with the circuit before the tap path's
+tap drivers and mirror, and with trtol 1 in the measured run (run D3). Every
+sample was locked in its window, which two of them were not with ``xtrtol=7``
+(run C). Each sample's 34 steps split into an odd-even part, half the difference
+of the mean steps to odd and to even codes, and the rest, whose standard
+deviation is given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - vctrl at lock (V)
+     - DNL (LSB), worst code
+     - Odd-even part (LSB)
+     - Rest, sigma (LSB)
+     - Frame period spread (ps)
+   * - 1
+     - 0.278
+     - 0.758 (26)
+     - -0.267
+     - 0.156
+     - 11.0
+   * - 2
+     - 0.282
+     - 0.660 (37)
+     - -0.373
+     - 0.140
+     - 9.5
+   * - 3
+     - 0.325
+     - 0.569 (27)
+     - -0.329
+     - 0.099
+     - 9.9
+   * - 4
+     - 0.308
+     - 0.344 (29)
+     - -0.075
+     - 0.135
+     - 8.3
+
+The odd-even part is the tap path's rise and fall difference of the nominal
+circuit (about -0.29 LSB at tt, Tap path) moved by each sample's own mismatch,
+and the rest is the step sigma of the ring and the tap path together. Taking each
+width back to a 10 ns period moved the DNL by -0.015 to +0.004 LSB, so the loop's
+share is small against both. The tap path's drivers and mirror remove the nominal
+odd-even part, which leaves the sample's own part and the step sigma. Each
+sample's split with the new tap path comes from the dnl bench's figures in run E.
+
 Mismatch of the tap path
 ------------------------
 
@@ -475,6 +527,22 @@ Every such bench fails if its last coarse run is not locked at its end, or if th
 loop is not locked over the measured window (every ring period within 10 ns ±
 20 ps, the phase within 75 ps of its final value).
 
+The DNL bench also prints the loop's share of its figure. Every code of the
+window closes within the first ring period of its frame, so the bench takes that
+period from ``b0`` for each code and prints the spread of those periods
+(``frame_period_spread_ps``) and the DNL with each width taken back to a 10 ns
+period, by code times the period error over 66 (``dnl_period_corrected_lsb``).
+
+The ring period is not the same in the four periods of a frame. A run of the
+power bench's deck at tt with the lap controller's lines, the bias rails and the
+filter probed (run D4) gives, from the frame's opening on, about -4, +2, +2 to
++14 and -2 to -6 ps, repeated in every frame at a constant code. vctrl follows
+the same pattern within 0.4 mV, lowest in the third period and highest in the
+fourth, where ``force_low`` pulses and ``arm_open`` rises. The codes of the DNL
+window all close in the first period, so the pattern enters their widths as a
+common gain and leaves the DNL alone, but it takes about half of the lock check's
+20 ps in every run.
+
 Simulator settings
 ------------------
 
@@ -488,9 +556,10 @@ and the measured run after it checks its own lock.
 The setting was chosen on the DNL bench, whose steps are the smallest figure that
 the simulator must resolve. One start at tt and one at ss_cold (the DNL bench's
 own coarse runs, run D1 at tt and run D2 at ss_cold) fed the measured run under
-six settings, and each step from code 16 to 50 was compared with a run at
-reltol=1e-4 from the same start. Two such runs, one with gear and one with trap,
-agree within 0.002 LSB rms at tt, so the reference is converged. The table gives
+five settings, and each step from code 16 to 50 was compared with a run at
+reltol=1e-4 and trap from the same start. A second reference with gear agrees
+with it within 0.002 LSB rms at tt, so the reference is converged. It was not run
+at ss_cold. The table gives
 the rms and the largest difference over the 34 steps, and the CPU time of each
 run with up to sixteen runs sharing the eight cores.
 
@@ -502,33 +571,33 @@ run with up to sixteen runs sharing the eight cores.
      - ss_cold, rms and largest (LSB)
      - DNL at tt and ss_cold (LSB)
      - CPU s at tt
-   * - gear, reltol=1e-4 (reference)
+   * - trap, reltol=1e-4 (reference)
      - 0
      - 0
-     - 0.294, 0.099
-     - 2882
+     - 0.297, 0.099
+     - 2139
    * - gear, trtol 1 (adopted)
-     - 0.011, 0.042
+     - 0.011, 0.041
      - 0.022, 0.043
      - 0.306, 0.124
      - 1281
    * - trap, trtol 1
-     - 0.019, 0.037
+     - 0.020, 0.035
      - 0.049, 0.112
      - 0.315, 0.128
      - 765
    * - gear, xtrtol=7 (used before)
-     - 0.033, 0.083
+     - 0.033, 0.082
      - 0.052, 0.106
      - 0.362, 0.174
      - not timed
    * - trap, xtrtol=7
-     - 0.042, 0.090
+     - 0.042, 0.091
      -
      - 0.369
      - 623
 
-Gear with trtol 1 comes within 0.02 LSB rms of the reference at tt and 0.022 at
+Gear with trtol 1 comes within 0.011 LSB rms of the reference at tt and 0.022 at
 ss_cold, where taking each width back to a 10 ns period, which removes the
 loop's slow settling in both runs, leaves 0.018. With ``xtrtol=7`` the steps
 moved by up to 0.1 LSB and the DNL read 0.06 to 0.08 LSB high. The setting also
@@ -537,8 +606,8 @@ showed in the loop: the spread of the frame periods in the DNL window was
 samples failed the lock check (a period 22.1 and 21.7 ps off 10 ns) only with
 ``xtrtol=7``.
 
-The other benches were compared at tt from their own starts, with ``xtrtol=7``
-against trtol 1 and gear. The sweep moved its LSB by 0.043 ps, well within a
+The other benches were compared at tt from their own starts (the power bench of
+run D0 and the sweep of run R), with ``xtrtol=7`` against trtol 1 and gear. The sweep moved its LSB by 0.043 ps, well within a
 tenth of its margin, but its INL by 0.081 LSB (0.353 against 0.272), more than
 a tenth of the 0.65 LSB margin, and the power bench moved by 0.8 µW. The sweep
 alone would have been enough to drop ``xtrtol=7`` from every measured run, so
@@ -963,6 +1032,27 @@ Icp times Kvco at the crossed corners
    now -15% at ss_cold and +2% at ff_hot, but -58% at ss with 1.08 V and 125 C
    and +57% at ff with 1.08 V and -40 C (run X), where Kvco alone is 55% under and 45%
    over tt. A converter whose gain rises at ss and low supply is still needed.
+
+Lock-voltage spread of the replica bias
+   Attempt 1, a trial of the replica bias that was not merged: each device's
+   share of the lock-voltage sigma was found from DC operating points of the
+   schematic bias, moving one device's threshold, current factor, width and
+   length at a time against the kit's mismatch model. At tt the ``vbn`` diode
+   ``MDN`` (one finger of the stage's starving NMOS) gives 16.1 mV, the residual
+   diode ``MSD`` 12.7, the converter's zero-volt copy ``MC2`` 9.8, the ``vbp``
+   branch sink ``MRN`` 8.2 and the converter ``MC`` 7.2, 26.7 mV in squares
+   (34.4 mV at ss with 1.08 V and 125 C). A DC Monte Carlo of 200 copies of the
+   extracted bias gave 27.5 mV. A converter of 0.7/1.8 µm, a residual mirror of
+   1.6/0.8 µm and a three-finger ``vbn`` diode brought the sum to 14.6 mV, and
+   the spread of the core bench's vctrl over eight samples at tt from 20.7 to
+   12.2 mV. It cost 67 µW, 396.4 µW at tt, because the diodes sit at the ring's
+   current density and only average with more current, so it does not fit
+   beside the tap path's mirror (31 µW). Longer diodes at the same current, or a
+   ``vbn`` diode of several smaller fingers in series, are the next attempt.
+   The pump's up and down currents of this circuit stay within 1.5% of each
+   other from 0.30 to 0.58 V at ss with 1.08 V and 125 C (run D5, the
+   ``pumpdc`` bench of ``benches/crossings.toml``), which covers the nominal lock
+   voltage there (0.479 V, run X) plus three times 34 mV.
 
 Skew of the ring stage and its tap buffers
    Attempt 1: tap buffers sized for tt (this circuit). Attempt 2: a longer

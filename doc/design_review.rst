@@ -351,7 +351,10 @@ DNL benches' settings.
        by -0.05 to +0.02 LSB in run CI.
      - minor
      - The dnl bench prints the spread of its frame periods.
-     - To come with the DNL work.
+     - Now: the dnl bench prints ``frame_period_spread_ps`` and the DNL with
+       each width taken back to a 10 ns period. In the four mismatch samples
+       of run D3 the spread is 8.3 to 11.0 ps and the correction moves the DNL
+       by -0.015 to +0.004 LSB.
    * - R23
      - The benches that start locked read their starting points from a table
        of earlier runs stored by a fingerprint of the deck, a cache that the
@@ -375,8 +378,11 @@ DNL benches' settings.
      - The converter and its mirrors are sized for a lock-voltage sigma of at
        most 15 mV, and the pump's balance is shown up to the highest lock
        voltage plus three sigma.
-     - To come with the DNL work: the core bench in mismatch samples and the
-       crossings.
+     - Open. A trial sized the bias for 12.2 mV over eight core bench samples
+       at tt, but at 67 µW more than the power row leaves beside the tap path
+       (design notes, Open rows). The pump's currents stay within 1.5% of
+       each other up to 0.58 V at ss with 1.08 V and 125 C (run D5), the
+       nominal lock voltage there plus three sigma of the present bias.
    * - R25
      - The simulator setting that keeps CI inside its time adds noise to every
        DNL step: 0.058 LSB rms between ``xtrtol=7`` and the default trtol at tt,
@@ -386,4 +392,10 @@ DNL benches' settings.
        reltol=1e-4 reference is at most 0.02 LSB rms, chosen at tt and
        ss_cold, and the other benches keep the faster setting only where their
        figures move by less than a tenth of their margin.
-     - To come with the DNL work. ``xtrtol_check`` is listed.
+     - Now: every run that gives a figure keeps trtol 1, and only the coarse
+       runs set ``xtrtol=7``. Against reltol=1e-4 runs from the same start,
+       the DNL steps of the adopted setting (gear, trtol 1) differ by 0.011 LSB
+       rms at tt and 0.022 at ss_cold (0.018 with the loop's settling taken
+       out), and the sweep's INL moved 0.081 LSB under ``xtrtol=7``, more than
+       a tenth of its margin (runs D1 and D2, design notes, Simulator
+       settings). ``dnl_simulator_error`` is listed for ss_cold.
