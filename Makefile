@@ -82,7 +82,7 @@ kvco: all layout
 
 # drawn core: LVS netlists without the wire estimates that the layout replaces,
 # the Magic script that draws ring and bias, and the picture of the result
-.PHONY: layout lvs-netlists core-png
+.PHONY: layout lvs-netlists core-png schematic-png
 
 LVS_CELLS := ring bias
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -108,6 +108,10 @@ $(BUILD)/layout/ring.gds $(BUILD)/layout/bias.gds &: layout/core.tcl
 
 core-png: layout
 	klayout -zz -r layout/png.py -rd gds_dir=$(BUILD)/layout -rd png=doc/img/core.png
+
+# pictures of the ring stage and bias schematics, drawn by xschem under xvfb-run
+schematic-png:
+	PDK_ROOT=$(PDK_ROOT) tools/schematic_png.sh
 
 # ring and bias sweep and the loop bench at the crossed corners, outside CI
 CROSSINGS := ss_hot_low ss_cold_high ff_cold_low ff_hot_low tt_passive_wcs tt_passive_bcs

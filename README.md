@@ -181,7 +181,9 @@ the model's width against code for a parameter file that a model bench wrote
 `make kvco` runs the vctrl sweep of ring and bias at each corner, and `make
 crossings` runs it and the loop bench at the crossed corners. `python3
 tools/plots.py RUN/spec doc/img` redraws the datasheet's plots from a sign-off
-run folder.
+run folder. `make schematic-png` redraws `doc/img/ring_stage.png`
+and `doc/img/bias.png` from their schematics after you change them, and needs
+`xvfb-run` (Debian package xvfb), because xschem draws PNGs only on an X display.
 
 The benches that start locked find their own start at their own corner and seed:
 a coarse run of the whole circuit from the corner's table voltage and reference
