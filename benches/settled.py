@@ -20,13 +20,9 @@ COARSE_STOP_NS = 440
 RELEASE_NS = 162.0
 COARSE_RUNS = 3
 
-# Relax the step control that ngspice tightens for XSPICE devices in the coarse runs alone,
-# which halves their time. They give only a start, and the measured run, which keeps the
-# tight control, checks its lock.
 COARSE_CONTROL = """.control
 set wr_singlescale
 set wr_vecnames
-set xtrtol=7
 save v(xdut.xlpf.mid) v(xdut.vctrl) v(ref) v(xdut.b0)
 tran 50p {stop}n uic
 wrdata coarse.txt v(xdut.xlpf.mid) v(xdut.vctrl) v(ref) v(xdut.b0)
