@@ -19,9 +19,11 @@ from tools import benchpost, delays, model, waveform  # noqa: E402
 # Block run: measure from the first tap 0 edge 15 ns after the ring's release, with arm
 # windows 4 ns wide around their edges, and select the next tap 1.5 ns after the later edge
 # of the tap before. The close path takes up to 1.9 ns at ss_cold through the pulser's
-# mirror, so a narrower window would shut before its edge.
+# mirror, and a tap wired two slots off closes 0.3 ns later still, so the close window
+# stays open 1 ns longer.
 SETTLE = 15e-9
 WINDOW = 2e-9
+CLOSE_LATE = 1e-9
 CHANGE_DELAY = 1.5e-9
 
 # select, polarity and arm lines
@@ -94,7 +96,7 @@ def line_sources(measurements, period, vdd):
             changes[f"sel_lo{group}"].append((change, int(tap % SELECT_GROUPS == group)))
         changes["pol"].append((change, int(direction == "fall")))
         changes["arm_open"] += [(opening - WINDOW, 1), (opening + WINDOW, 0)]
-        changes["arm_close"] += [(target - WINDOW, 1), (target + WINDOW, 0)]
+        changes["arm_close"] += [(target - WINDOW, 1), (target + WINDOW + CLOSE_LATE, 0)]
         last = opening + max(delays.closing_step(tap, each) for each in delays.DIRECTIONS) * period / delays.EDGES
         change = last + CHANGE_DELAY
         if change > target + period - WINDOW - 1e-9:
