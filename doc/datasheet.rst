@@ -94,12 +94,13 @@ Times are from the frame's opening edge, the rising edge of tap 0.
 Characteristics
 ---------------
 
-Every figure below comes from run C, the whole ``.ci/run`` on a clean clone that
-the README names. The transistor figures come from the drawn ring and replica
-bias, extracted from their layout, with the other blocks from their schematics.
-The model figures come from the real-number model with the parameters that its
-bench measured on transistors at the same corner. The logic's figures come from
-the routed lap controller.
+Every figure below comes from run E, the whole ``.ci/run`` on a clean clone that
+the README names, except at ff_hot, where the benches that start locked come from
+runs V2 (README, Results). The transistor figures come from the drawn ring and
+replica bias, extracted from their layout, with the other blocks from their
+schematics. The model figures come from the real-number model with the parameters
+that its bench measured on transistors at the same corner. The logic's figures
+come from the routed lap controller.
 
 .. list-table::
    :header-rows: 1
@@ -109,31 +110,31 @@ the routed lap controller.
      - Limit
      - Condition
    * - LSB
-     - 151.57 ps (151.54 at ss_cold, 151.49 at ff_hot)
+     - 151.52 ps (151.55 at ss_cold, 151.54 at ff_hot)
      - 146.955 to 156.045 ps
      - least-squares slope over 21 codes from 0 to 127, transistors
    * - Offset
-     - 217.9 ps (434.7 at ss_cold, 131.6 at ff_hot)
+     - 759.3 ps (1198.3 at ss_cold, 541.4 at ff_hot)
      - reported
      - intercept of the same fit, untrimmed, transistors
    * - Endpoint INL, all codes
-     - 0.289 LSB (0.110 at ss_cold, 0.314 at ff_hot)
+     - 0.024 LSB (0.019 at ss_cold, 0.029 at ff_hot)
      - 1 LSB
      - the 128 codes of the model
    * - Endpoint INL, sweep
-     - 0.353 LSB
+     - 0.076 LSB
      - 1 LSB at tt
      - the 21 codes of the sweep, transistors
    * - Model against transistors
-     - 0.103 LSB (0.064 at ss_cold, 0.058 at ff_hot)
+     - 0.073 LSB (0.094 at ss_cold, 0.068 at ff_hot)
      - 0.5 LSB
      - width at code 64
    * - DNL
-     - 0.362 LSB (0.174 at ss_cold, 0.371 at ff_hot)
+     - 0.055 LSB (0.132 at ss_cold, no figure yet at ff_hot)
      - 0.5 LSB
      - codes 16 to 50, across the first lap boundary, transistors
    * - Odd-even term
-     - 0.282 LSB (0.087 at ss_cold, 0.314 at ff_hot)
+     - 0.006 LSB (-0.007 at ss_cold, -0.012 at ff_hot)
      - reported
      - half the difference of the mean even and odd steps, model
    * - Bad pulses
@@ -141,7 +142,7 @@ the routed lap controller.
      - 0
      - frames of the sweep without one full-swing pulse, transistors
    * - Lock time
-     - 1.19 µs (1.38 at ss_cold, 1.08 at ff_hot)
+     - 1.19 µs (1.38 at ss_cold, 1.09 at ff_hot)
      - 2 µs
      - from ``en`` rising, filter discharged, transistors
    * - Pump reference start-up
@@ -149,11 +150,11 @@ the routed lap controller.
      - 100 ns
      - to 90% of the final current, transistors
    * - First pulse after ``oe`` toggles
-     - 0.098 LSB (0.042 at ss_cold, 0.027 at ff_hot)
+     - 0.037 LSB (0.045 at ss_cold, 0.010 at ff_hot)
      - 0.5 LSB
      - code 100, against the burst's last pulse, transistors
    * - Analog power
-     - 329.5 µW
+     - 358.9 µW
      - 400 µW
      - locked, code 64, 1.2 V, 27 C, transistors
    * - Loop phase margin
@@ -167,26 +168,38 @@ the routed lap controller.
    * - Logic setup and hold slack
      - 0.036 and 0.117 ns
      - 0 ns
-     - routed, slow and fast corners, 5% derate (run L1)
-   * - Transistors
-     - 620 MOS
-     -
-     - seven analog cells; the lap controller is logic
+     - routed, slow and fast corners, 5% derate
    * - Frame rate
      - 25 MS/s
      -
      - 100 MHz reference, four periods a frame
 
-In mismatch the DNL row is not met. Of the four fixed-seed samples at tt, samples
-3 and 4 were locked in their windows and show 0.629 LSB (code 27) and 0.353 LSB
-(code 29). Samples 1 and 2 ended their third coarse run locked but were not
-locked in their measured windows (a ring period 22.1 and 21.7 ps off 10 ns), so
-they gave no figure. The design notes list the work on this row.
+In mismatch the DNL row is not shown met yet. Of the four fixed-seed samples at
+tt, samples 2, 3 and 4 give 0.263 LSB (code 38), 0.262 LSB (code 18) and
+0.336 LSB (code 20) in run E, within the 0.5 LSB limit. Sample 1 gave no figure,
+because its coarse runs still set ``xtrtol=7`` in run E and its last one failed
+the lock check. The design notes list the work on this row.
+
+The ring stage with its A and B tap buffers, and the replica bias that sets its
+starving currents, are drawn below from their schematics by
+``tools/schematic_png.sh`` (``make schematic-png``).
+
+.. figure:: img/ring_stage.png
+
+   Ring stage: starving devices, switches, hold device and the A and B tap
+   buffers.
+
+.. figure:: img/bias.png
+
+   Replica bias: vctrl to the starving currents of the ring, and the pump's
+   current copy.
 
 Curves
 ------
 
-The plots are drawn by ``tools/plots.py`` from the spec folder of run C.
+The plots are drawn by ``tools/plots.py`` from the spec folder of run E, with the
+sweep and model at ff_hot from runs V2. The DNL plot holds tt, ss_cold and
+mismatch samples 2 to 4 of run E.
 
 .. figure:: img/model.png
 

@@ -422,7 +422,7 @@ and the rest is the step sigma of the ring and the tap path together. Taking eac
 width back to a 10 ns period moved the DNL by -0.015 to +0.004 LSB, so the loop's
 share is small against both. The tap path's drivers and mirror remove the nominal
 odd-even part, which leaves the sample's own part and the step sigma. Each
-sample's split with the new tap path comes from the dnl bench's figures in run E.
+sample's split with the new tap path is in Open rows (run E).
 
 Mismatch of the tap path
 ------------------------
@@ -645,91 +645,82 @@ The benches add nine kit buffers (36 transistors) on ``en``, ``oe`` and ``code``
 Simulation cost
 ---------------
 
-The CPU time of each run was sampled from ``ps`` every 15 seconds during run C
-(the README names it), with up to sixteen runs sharing the eight cores, so it is
-rounded down to the last sample. The sampling began 20 minutes into the run, so
-the first coarse runs and searches are given from the later ones of the same
-length. Every bench that starts locked costs its coarse runs of 440 ns, about
-6 CPU minutes each, and its measured run.
+The CPU time of each run was sampled every 5 seconds from ``/proc`` during run E,
+from its start, with up to sixteen runs sharing the eight cores. Every run of run
+E kept trtol 1 but the coarse runs, which still set ``xtrtol=7`` then. A coarse
+run of 440 ns took about 3 CPU minutes. The table gives the CPU minutes of each
+bench, all of its runs together.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Simulated
-     - CPU minutes, tt
+     - tt
      - ss_cold
      - ff_hot
    * - sweep, coarse and measured
      - 0.44 + 1.17 µs
-     - 6 + 19.3
-     - 6 + 18.6
-     - 6 + 19.8
-   * - dnl, coarse runs and measured
-     - 2 × 0.44 + 1.73 µs at tt, 0.44 + 1.73 µs elsewhere
-     - 13.4 + 27.7
-     - 6 + 27.3
-     - 6 + 29.6
-   * - dnl, mismatch samples 1 to 4
-     - 3 × 0.44 + 1.73 µs each
-     - about 19 + 27.5 to 27.8 each
+     - 22.6
+     - 18.6
+     - 25.0
+   * - dnl, coarse and measured
+     - 0.44 + 1.73 µs
+     - 32.8
+     - 27.6
+     - 36.2
+   * - dnl, mismatch samples 2 to 4 (two or three coarse runs)
+     - up to 3 × 0.44 + 1.73 µs
+     - 34.4 to 38.3
      -
      -
    * - lock
      - 2.2 µs
-     - 34.7
-     - 32.8
-     - 35.5
+     - 34.4
+     - 27.3
+     - 39.2
    * - toggle, coarse and measured
      - 0.44 + 0.81 µs
-     - 6.1 + 12.2
-     - 5.7 + 11.7
-     - 6.1 + 12.9
+     - 16.3
+     - 13.4
+     - 18.0
    * - power, coarse and measured
      - 0.44 + 0.65 µs
-     - 6.0 + 9.4
+     - 13.2
      -
      -
    * - model: search, blocks, code 64 coarse and measured
      - 0.09, 0.39, 0.44 and 0.41 µs
-     - 1.4 + 14.7 + 6.2 + 5.6
-     - 1.5 + 13.7 + 6.0 + 5.4
-     - 1.4 + 15.2 + 6.5 + 5.6
+     - 0.5 + 6.5 + 7.9
+     - 0.4 + 5.7 + 6.8
+     - 0.4 + 6.8 + 8.6
    * - loop
      - block runs
-     - 3.2
-     - 6.0
-     - 5.2
-   * - flow (one core, run L1)
-     - lap controller
-     - 4.4
+     - 1.2
+     - 2.3
+     - 1.9
+   * - planted mux fault (model bench at each corner) and power fault
+     -
+     - 48.4 and 13.0
      -
      -
 
-The whole ``.ci/run`` of run C took 114 minutes on eight cores on a clean
-clone with nothing else on the machine (exit 1 at the flow rows, Design failures,
-Flow steps raced under make check). Its rows took 85 minutes and its faults 29,
-because the planted mux fault runs the model bench again at every corner, 27 to
-29 CPU minutes each in one chain. The whole-circuit runs took about 750 CPU
-minutes. The model bench now runs its code-64 whole-circuit run beside its block
-run, since neither needs the other, which shortens its chain to the longer of the
-two, about 15 CPU minutes (run M4, ``signoff sim`` of the model bench at tt: 16 minutes, with the same
-INL and agreement as run C). That should bring the faults to about 17
-minutes, but no whole ``.ci/run`` has been timed with it. The time is over the 90
-minutes planned and far over the specification's 30-minute aim, and stays listed.
+Run E took 80.6 minutes (4838 s) on eight cores on a clean clone with nothing
+else on the machine, and about 556 CPU minutes, against 114 minutes and about 750
+CPU minutes for run C on the machine of that time. It exited with 2, because every
+bench that starts locked lost its figure at ff_hot (Design failures, Coarse and
+measured runs with different step control) and the planted mux fault could then
+not be judged. The coarse runs now keep trtol 1 as well, which adds about 2 CPU
+minutes to each of the 28 coarse runs of a ``.ci/run``, so the next run is
+expected near the 90 minutes planned. That has not been measured.
 
-Earlier attempts cut the time: ``xtrtol=7`` (about half of every run), stored
-starts (about 120 CPU minutes, withdrawn because they are a cache), the two
-configurations side by side (about 4 minutes), two runs a core so that the lock
-runs start early, and a 200 ps step cap, which saved only 5% on a DNL run and was
-not adopted. The coarse runs were cut from 640 to 440 ns, which needs a
-second coarse run at tt in the DNL bench and three in every mismatch sample. Its
-block run at a 20 ps step is the largest part of the model bench: a 50 ps step
-moved the block run's ring period by 27 ps, and it has not been compared on the
-model's figures yet.
-
-Every transistor bench exceeds its line of the plan's CPU table, which assumed the
-speed of a plain ring.
+Earlier attempts cut the time: ``xtrtol=7`` (about half of every run, now given
+up for accuracy), stored starts (about 120 CPU minutes, withdrawn because they
+are a cache), the two configurations side by side (about 4 minutes), two runs a
+core so that the lock runs start early, a 200 ps step cap, which saved only 5% on
+a DNL run and was not adopted, and the model bench's code-64 run beside its block
+run. The coarse runs were cut from 640 to 440 ns, which needs a second coarse run
+at tt in the DNL bench and two or three in every mismatch sample.
 
 Ring and bias sweep
 -------------------
@@ -1002,6 +993,14 @@ Benches that start locked, in mismatch (row dnl_mismatch)
    windows, with a ring period 22.1 and 21.7 ps off 10 ns, so they gave no
    figure. The model (run C) puts an odd-even term of 0.282 LSB at tt into the
    close path alone, so the tap path's rise and fall difference comes first.
+   Attempt 6 (runs D3, E and V1): trtol 1 in the measured runs put every sample
+   of the old tap path in its window (0.758, 0.660, 0.569 and 0.344 LSB, run D3).
+   The tap drivers and the pulser's mirror then brought samples 2, 3 and 4 to
+   0.263 (code 38), 0.262 (code 18) and 0.336 LSB (code 20) in run E, with
+   odd-even parts of -0.118, -0.058 and +0.123 LSB and a rest of 0.085 to 0.092
+   LSB sigma. Sample 1 gave no figure in run E, because its third coarse run
+   still set ``xtrtol=7`` (Design failures, Coarse and measured runs with
+   different step control). Run V1, with the coarse runs at trtol 1, gave the nominal tt 0.045 LSB from one coarse run. Its samples 1 and 2 had not finished when these notes were written.
 
 The extracted core in the whole circuit (done)
    Attempt 1 (run K): the whole-circuit benches kept the schematic ring with its
@@ -1334,6 +1333,27 @@ A ring-and-bias search for a mismatch sample's start
    locked 24.5 mV low and needed three coarse runs (run V3). The benches start
    from the corner's table voltage instead, and the search stays in the model
    and core benches, which need ring and bias at a 10 ns period.
+
+Coarse and measured runs with different step control
+   With ``xtrtol=7`` in the coarse runs alone, the coarse run at ff_hot locked at
+   0.3129 V and the measured run, with trtol 1, at 0.3104 V. The measured run
+   then started 2.5 mV off its own lock voltage, its phase began 400 ps from its
+   locked value and took about 300 ns to settle, and the sweep, DNL, toggle and
+   model benches failed their lock check at ff_hot (phase moving 92 to 172 ps in
+   the window, run E). Mismatch sample 1 of the DNL bench failed too, because
+   its third coarse run, locked with vctrl steady to 0.1 mV, still showed single
+   periods 23.5 and 27.5 ps off 10 ns. The coarse runs now use the measured
+   run's step control (runs V1 and V2).
+
+Close window of the model's block run
+   With the tap path's mirror, the close path takes up to 1.9 ns at ss_cold, and
+   the planted mux fault, which wires tap 9 into tap 7's slot, closes 0.3 ns
+   later again. The block run's close window, 2 ns after the ring edge, then shut
+   before that edge, the model bench found no tap path for tap 7 and printed no
+   INL at ss_cold (run E), which is not a catch. A window 3 ns wide either side
+   stopped the block plan, because the next selection came too close to it. The
+   close window now stays open 1 ns longer after its edge, and the fault gives
+   2.004 LSB at ss_cold against 0.019 without it (run V3).
 
 Flow steps raced under make check
    Under ``make check`` the outer make passes its jobserver to every recipe, and

@@ -308,13 +308,14 @@ DNL benches' settings.
        threshold), and the devices that set a step sized for a step sigma of
        at most 0.08 LSB.
      - Tap drivers in the mux and a mirror of the tap path in the pulser
-       (design notes, Tap path): the model's odd-even term is 0.006, -0.007
-       and -0.012 LSB at tt, ss_cold and ff_hot (runs T1 to T3). The step
-       sigma of the tap path's thresholds is about 0.081 LSB, set by the A
-       buffer's NMOS, which is still to be resized with the drawn stage. The
-       dnl bench without samples gives 0.143, 0.193 and 0.141 LSB at tt,
-       ss_cold and ff_hot (run T8). Its four mismatch samples are still to be run. The
-       rows dnl_mismatch and tap_path_mismatch are listed.
+       (design notes, Tap path): the model's odd-even term is 0.006 and
+       -0.007 LSB at tt and ss_cold (run E) and -0.012 at ff_hot (run V2). The
+       DNL is 0.055 and 0.132 LSB at tt and ss_cold (run E, against 0.362 and
+       0.174 before) and no figure yet at ff_hot, because run E lost it and run V2's DNL run had not finished when this was written. In mismatch at tt samples 2 to 4 give 0.263, 0.262 and 0.336 LSB (run E), and sample 1 gave no figure in run E.
+       The step sigma of the tap path's thresholds is about 0.081 LSB, set by the
+       A buffer's NMOS, which is still to be resized with the drawn stage
+       (``tap_path_mismatch``), and the crossed corners have not been run on
+       the new tap path.
    * - R20
      - Code 64 closes on a rising A-tap edge of tap 31. A model whose ring run
        loads every tap as unselected and whose mux run starts from an ideal

@@ -39,92 +39,71 @@ at code 64.
 The transistor figures come from the drawn ring and replica bias, extracted from
 their layout, with the pump, PFD, filter, mux and pulser from their schematics.
 The model figures come from the real-number model with the parameters that its
-bench measured on transistors at the same corner. Each figure names its run:
+bench measured on transistors at the same corner. Every run that gives a figure
+keeps ngspice's tight step control for XSPICE devices (design notes, Simulator
+settings). Each figure names its run:
 
-- C: the whole `.ci/run` on a clean clone of commit "Model bench from block runs
-  on transistors with code 64 on the whole circuit, the planted mux fault, and
-  coarse runs from the corner's table", with nothing else on the machine. It ran
-  every row and fault, but exited 1 because the lap controller's flow failed
-  under `make check` (the outer make's jobserver raced the flow's steps), so the
-  three flow rows were not measured there. The flow script now runs its steps one
-  at a time.
-- L1: `signoff sim signoff/dator.toml flow` on the files of run C's commit, and
-  L2: `make -j2 -s flow-bench` of commit "Run the flow's steps one at a time, so
-  that the outer make's jobserver cannot race them", which gave the same flow
-  figures under a parallel make.
-- M4: `signoff sim signoff/dator.toml model --corner tt` of the final commit,
-  whose model bench runs its block run and its code-64 run side by side. It gave
-  run C's INL and agreement at tt exactly, in 16 minutes instead of about 28.
-- B2: the whole `signoff run signoff/core.toml` and the ring and bias sweep at
-  tt and ss_cold of commit "Lengthen the itrack copy so that the pump gain on the
-  drawn ring matches the schematic loop" (extracted ring and bias). Run C's
-  `core.toml` ended SIGNOFF PASS on the same core.
+- E: the whole `.ci/run` on a clean clone of commit "Take the tap path with its
+  tap drivers and mirror, the pump balance bench of the crossed corners, and the
+  DNL in mismatch, the simulator comparison and the bias trial in the notes",
+  with nothing else on the machine: 80.6 minutes, exit 2. Its coarse runs still
+  set `xtrtol=7`, and at ff_hot every bench that starts locked lost its figure
+  (design notes, Design failures, Coarse and measured runs with different step
+  control), so the ff_hot column comes from V2.
+- V1: `signoff sim signoff/dator.toml dnl --corner tt --samples 2` and V2:
+  `signoff sim signoff/dator.toml BENCH --corner ff_hot` for the sweep, DNL,
+  toggle and model benches, of commit "Run the coarse runs with ngspice's tight
+  XSPICE step control too, because xtrtol=7 left single periods of a locked
+  mismatch sample more than 20 ps off 10 ns". V3: the model bench at ss_cold
+  with and without the planted mux fault, of commit "Keep the model's close
+  window open 1 ns longer".
+- L1, L2: the lap controller through the stock ORFS flow, which run E repeated
+  exactly.
+- B2: the whole `signoff run signoff/core.toml` and the ring and bias sweep at tt
+  and ss_cold on the drawn core that run E signed off again.
 - X: `make crossings` (ring and bias sweep and loop bench at the six crossed
-  corners) on the drawn core of commit "Table reference shift for the balanced
-  pump".
-- T1 to T3: `signoff sim signoff/dator.toml model` at tt, ss_cold and ff_hot of
-  commit "Leave the next-stage load off the mirror's ring stage node, and widen
-  the model bench's arm windows for the longer close path", after the tap path
-  got its tap drivers and its mirror (design notes, Tap path). T4: `signoff sim
-  signoff/dator.toml power --corner tt` with the same circuit. T5: the model
-  bench at tt on a copy with the planted mux fault applied. T6: the whole
-  `signoff run signoff/core.toml` on the same ring and bias, which the tap path's
-  commits leave unchanged.
-- T7: `signoff sim signoff/dator.toml sweep` at each corner, and T8:
-  `signoff sim signoff/dator.toml dnl --samples 0` (no mismatch samples) at each
-  corner, both with the circuit of runs T1 to T3.
+  corners) on the same drawn core, before the tap path's mirror was added.
+- D1 to D5: the runs behind the choice of simulator setting, the DNL in mismatch
+  before the tap path changed, and the pump's balance (design notes, Simulator
+  settings, DNL in mismatch and Open rows).
+- R: `python3 -m pip install -r requirements.txt && make sweep` on a fresh clone
+  of commit "Compute the endpoint deviation of each code once", with an empty
+  HOME: exit 0 in about 14 minutes, with the sweep's figures at tt.
 
 `signoff/pending` lists every row that is not met, with its reason.
 
-The rows below are run C's, made before the tap path changed. Only these have
-been run on the new tap path:
-
-| Row (runs T1 to T8) | Limit | tt | ss_cold | ff_hot |
+| Row (run E, ff_hot from V2) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| INL of all 128 codes (LSB), model | 1 | 0.024 | 0.019 | 0.029 |
-| Model against transistors at code 64 (LSB) | 0.5 | 0.005 | 0.029 | 0.008 |
-| Odd-even term of the widths (LSB), model, reported | | 0.006 | -0.007 | -0.012 |
-| LSB (ps), transistors (T7) | 146.955 to 156.045 | 151.44 | 151.58 | 151.54 |
-| Offset (ps), transistors, reported (T7) | | 773.5 | 1213.7 | 543.1 |
-| Bad pulses of the sweep, transistors (T7) | 0 | 0 | 0 | 0 |
-| INL of the 21-code sweep (LSB), transistors (T7) | 1 at tt | 0.093 | 0.171 | 0.152 |
-| DNL, codes 16 to 50 (LSB), transistors (T8) | 0.5 | 0.143 | 0.193 | 0.141 |
-| Analog power at 1.2 V, 27 C (uW), transistors | 400 | 360.6 | | |
-| Model INL with the planted mux fault (LSB), caught | over 1 | 2.018 | | |
-| `signoff run signoff/core.toml` (DRC, LVS, spacing) | SIGNOFF PASS | SIGNOFF PASS | | |
-
-| Row (run C) | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| LSB (ps), transistors | 146.955 to 156.045 | 151.57 | 151.54 | 151.49 |
-| Offset (ps), transistors, reported | | 217.9 | 434.7 | 131.6 |
+| LSB (ps), transistors | 146.955 to 156.045 | 151.52 | 151.55 | 151.54 |
+| Offset (ps), transistors, reported | | 759.3 | 1198.3 | 541.4 |
 | Bad pulses of the sweep, transistors | 0 | 0 | 0 | 0 |
-| INL of the 21-code sweep (LSB), transistors | 1 at tt | 0.353 | 0.143 | 0.387 |
-| INL of all 128 codes (LSB), model | 1 | 0.289 | 0.110 | 0.314 |
-| Model against transistors at code 64 (LSB) | 0.5 | 0.103 | 0.064 | 0.058 |
-| DNL, codes 16 to 50 (LSB), transistors | 0.5 | 0.362 | 0.174 | 0.371 |
-| Lock from a discharged filter (us), transistors | 2.0 | 1.19 | 1.38 | 1.08 |
+| INL of the 21-code sweep (LSB), transistors | 1 at tt | 0.076 | 0.126 | 0.094 |
+| INL of all 128 codes (LSB), model | 1 | 0.024 | 0.019 | 0.029 |
+| Model against transistors at code 64 (LSB) | 0.5 | 0.073 | 0.094 | 0.068 |
+| DNL, codes 16 to 50 (LSB), transistors | 0.5 | 0.055 | 0.132 | no figure yet |
+| Lock from a discharged filter (us), transistors | 2.0 | 1.19 | 1.38 | 1.09 |
 | Pump reference start-up (ns), transistors | 100 | 6.4 | 8.9 | 5.0 |
-| Locked phase, ring against ref (ps), reported | | -165 | -218 | -160 |
-| First pulse after oe toggles (LSB), transistors | 0.5 | 0.098 | 0.042 | 0.027 |
+| Locked phase, ring against ref (ps), reported | | -167 | -169 | -165 |
+| First pulse after oe toggles (LSB), transistors | 0.5 | 0.037 | 0.045 | 0.010 |
 | Loop phase margin (deg), block runs | 45 | 57.7 | 59.3 | 52.6 |
 | Dump follower phase margin (deg), block runs | 45 | 86.4 | 86.5 | 86.4 |
-| Odd-even term of the widths (LSB), model, reported | | 0.282 | 0.087 | 0.314 |
+| Odd-even term of the widths (LSB), model, reported | | 0.006 | -0.007 | -0.012 |
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| DNL in four mismatch samples at tt (LSB), transistors | 0.5 | samples 3 and 4: 0.629, 0.353; samples 1 and 2 not locked in their windows | C |
-| Analog power at 1.2 V, 27 C (uW), transistors | 400 | 329.5 | C |
-| Logic bench failures and unknown outputs after reset | 0 | 0 and 0 | C |
-| Worst setup and hold slack, slow and fast, 5% derate (ns) | 0 | 0.036 and 0.117 | L1, L2 |
-| Routing violations of the lap controller | 0 | 0 | L1, L2 |
-| Planted faults caught (power, mux, logic; layout in core.toml) | all | 3 of 3 in dator.toml: power 753.6 uW, model INL 2.273, 2.087 and 2.296 LSB, logic failures 156; 1 of 1 in core.toml | C |
+| DNL in four mismatch samples at tt (LSB), transistors | 0.5 | samples 2 to 4: 0.263, 0.262, 0.336; sample 1: no figure in run E, and its run V1 had not finished when this was written | E, V1 |
+| Analog power at 1.2 V, 27 C (uW), transistors | 400 | 358.9 | E |
+| Logic bench failures and unknown outputs after reset | 0 | 0 and 0 | E |
+| Worst setup and hold slack, slow and fast, 5% derate (ns) | 0 | 0.036 and 0.117 | E |
+| Routing violations of the lap controller | 0 | 0 | E |
+| Planted faults caught (power, mux, logic; layout in core.toml) | all | 3 of 3 in dator.toml at tt in run E: power 783.1 uW, model INL 2.018 LSB, logic failures 156; the mux fault's ss_cold and ff_hot runs gave no figure in run E, and 2.004 LSB at ss_cold in V3; 1 of 1 in core.toml | E, V3 |
 
-| Drawn core alone (run B2, extracted) | tt | ss_cold | ff_hot |
+| Drawn core alone (run E, extracted) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Largest A-tap step error (LSB), limit 0.5 | 0.129 | 0.197 | 0.221 |
 | vctrl for a 10 ns period (V) | 0.303 | 0.367 | 0.305 |
 
-| Ring, bias and loop (runs C and B2, extracted core) | tt | ss_cold | ff_hot |
+| Ring, bias and loop (run E) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | vctrl at lock (V), planned 0.25 to 0.5 | 0.300 | 0.365 | 0.313 |
 | Kvco at lock (MHz/V) | 326 | 247 | 371 |
