@@ -174,11 +174,12 @@ come from the routed lap controller.
      -
      - 100 MHz reference, four periods a frame
 
-In mismatch the DNL row is not shown met yet. Of the four fixed-seed samples at
-tt, samples 2, 3 and 4 give 0.263 LSB (code 38), 0.262 LSB (code 18) and
-0.336 LSB (code 20) in run E, within the 0.5 LSB limit. Sample 1 gave no figure,
-because its coarse runs still set ``xtrtol=7`` in run E and its last one failed
-the lock check. The design notes list the work on this row.
+In mismatch the DNL row is met in every sample, from two runs. Of the four
+fixed-seed samples at tt, samples 2, 3 and 4 give 0.263 LSB (code 38), 0.262 LSB
+(code 18) and 0.336 LSB (code 20) in run E. Sample 1 gave no figure there,
+because its coarse runs still set ``xtrtol=7``, and gives 0.387 LSB (code 26) in
+run V1, with sample 2 at 0.254 LSB in the same run. The 0.25 LSB stretch is not
+met in mismatch.
 
 The ring stage with its A and B tap buffers, and the replica bias that sets its
 starving currents, are drawn below from their schematics by

@@ -1000,7 +1000,7 @@ Benches that start locked, in mismatch (row dnl_mismatch)
    odd-even parts of -0.118, -0.058 and +0.123 LSB and a rest of 0.085 to 0.092
    LSB sigma. Sample 1 gave no figure in run E, because its third coarse run
    still set ``xtrtol=7`` (Design failures, Coarse and measured runs with
-   different step control). Run V1, with the coarse runs at trtol 1, gave the nominal tt 0.045 LSB from one coarse run. Its samples 1 and 2 had not finished when these notes were written.
+   different step control). Run V1, with the coarse runs at trtol 1, gave 0.045 LSB at tt from one coarse run, and 0.387 LSB (code 26) and 0.254 LSB (code 27) in samples 1 and 2, with odd-even parts of -0.076 and -0.119 LSB and a rest of 0.102 and 0.088 LSB sigma. Every sample now meets the row, though no single run has yet given all four with the final benches.
 
 The extracted core in the whole circuit (done)
    Attempt 1 (run K): the whole-circuit benches kept the schematic ring with its

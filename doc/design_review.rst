@@ -311,7 +311,7 @@ DNL benches' settings.
        (design notes, Tap path): the model's odd-even term is 0.006 and
        -0.007 LSB at tt and ss_cold (run E) and -0.012 at ff_hot (run V2). The
        DNL is 0.055 and 0.132 LSB at tt and ss_cold (run E, against 0.362 and
-       0.174 before) and no figure yet at ff_hot, because run E lost it and run V2's DNL run had not finished when this was written. In mismatch at tt samples 2 to 4 give 0.263, 0.262 and 0.336 LSB (run E), and sample 1 gave no figure in run E.
+       0.174 before) and no figure yet at ff_hot, because run E lost it and run V2's DNL run had not finished when this was written. In mismatch at tt samples 2 to 4 give 0.263, 0.262 and 0.336 LSB (run E) and sample 1 gives 0.387 LSB (run V1).
        The step sigma of the tap path's thresholds is about 0.081 LSB, set by the
        A buffer's NMOS, which is still to be resized with the drawn stage
        (``tap_path_mismatch``), and the crossed corners have not been run on

@@ -91,7 +91,7 @@ settings). Each figure names its run:
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| DNL in four mismatch samples at tt (LSB), transistors | 0.5 | samples 2 to 4: 0.263, 0.262, 0.336; sample 1: no figure in run E, and its run V1 had not finished when this was written | E, V1 |
+| DNL in four mismatch samples at tt (LSB), transistors | 0.5 | sample 1: 0.387 (V1); samples 2 to 4: 0.263, 0.262, 0.336 (E); sample 2 again: 0.254 (V1) | E, V1 |
 | Analog power at 1.2 V, 27 C (uW), transistors | 400 | 358.9 | E |
 | Logic bench failures and unknown outputs after reset | 0 | 0 and 0 | E |
 | Worst setup and hold slack, slow and fast, 5% derate (ns) | 0 | 0.036 and 0.117 | E |
