@@ -138,8 +138,8 @@ SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
 signoff: all layout
 	@$(MAKE) --no-print-directory -j$(words $(CONFIGS)) --output-sync=target $(SIGNOFF_RUNS)
 
-# Two runs a core, so that the lock bench's three runs, which come late in the rows'
-# order and take longest, start with the first ones
+# Two runs a core, so that all sixteen long runs of the rows start together, and the
+# mismatch samples of the dnl bench, the longest chains, do not wait for a free core
 SIGNOFF_JOBS ?= $(shell echo $$(( 2 * $$(nproc) )))
 
 signoff-%:

@@ -1,4 +1,9 @@
 DATOR DNL across the first lap boundary, codes 16 to 50
+* start at ss_cold, ff_hot and tt, from coarse runs after which this bench's measured
+* run with trtol 1 was locked: run E at ss_cold and run V1 at tt, and at ff_hot the
+* coarse run of run V2
+.param vpreset = {vdd < 1.1 ? 0.3733 : (vdd > 1.3 ? 0.3187 : 0.3067)}
+.param ref_shift_table = {vdd < 1.1 ? 0.7885n : (vdd > 1.3 ? 0.6740n : 0.6315n)}
 .include $ROOT/netlist/dator.spice
 .include $ROOT/netlist/lapctl.spice
 .include $ROOT/benches/fixture.spice

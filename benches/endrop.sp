@@ -1,4 +1,7 @@
 DATOR en falling while a pulse is open, code 100
+* start at ss_cold, ff_hot and tt, from the sweep bench's coarse runs before the tap drivers
+.param vpreset = {vdd < 1.1 ? 0.3740 : (vdd > 1.3 ? 0.3220 : 0.3084)}
+.param ref_shift_table = {vdd < 1.1 ? 0.707n : (vdd > 1.3 ? 0.668n : 0.635n)}
 .include $ROOT/netlist/dator.spice
 .include $ROOT/netlist/lapctl.spice
 .include $ROOT/benches/fixture.spice

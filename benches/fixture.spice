@@ -10,11 +10,9 @@ rsupd supd vddd 1
 
 * 100 MHz reference from 50 ohm, 50 ps edges
 * The ring is released on the 17th rising edge. Benches that start locked shift every later
-* edge by ref_shift, so that the ring's first edges land at the locked phase: their coarse
-* run by the corner's table value, their measured run by what the coarse run found.
-* The table values are the shifts that the sweep bench's coarse runs found at ss_cold and
-* tt, and the model bench's at ff_hot, with the logic clock behind its driver in the pulser.
-.param ref_shift_table = {vdd < 1.1 ? 0.707n : (vdd > 1.3 ? 0.687n : 0.635n)}
+* edge by ref_shift, so that the ring's first edges land at the locked phase. A run from
+* the bench's own table takes ref_shift_table, and a run after a coarse run takes what
+* that run found.
 .param ref_shift = 0
 vref refsrc reflate pulse(0 {vdd} 2n 50p 50p 4.95n 10n 17)
 vreflate reflate 0 pulse(0 {vdd} {172e-9 + ref_shift} 50p 50p 4.95n 10n)

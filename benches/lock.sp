@@ -4,7 +4,10 @@ DATOR lock from a discharged loop filter
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/stim/lock.spice
 * gear integration against timestep failures
-.option method=gear
+* Restore trtol 7 beside the co-simulated logic, which halves the run. The lock time
+* moved by 0.010 us with it at tt, a tenth of the margin being 0.081 us (design notes,
+* Simulator settings).
+.option method=gear xtrtol=7
 
 * filter discharged
 .ic v(xdut.vctrl)=0 v(xdut.xlpf.mid)=0 v(xdut.xlpf.xc1.1)=0 v(xdut.xlpf.xc2.1)=0

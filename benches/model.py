@@ -217,7 +217,7 @@ def run(folder, header, netlist, vdd):
     agree = folder / "agree"
     agree.mkdir(exist_ok=True)
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        whole = pool.submit(settled.run, "agree", agree, header, netlist, vdd)
+        whole = pool.submit(settled.run, "agree", agree, header, netlist, vdd, spicerun.sample())
 
         # blocks at that vctrl
         blocks = folder / "blocks"

@@ -29,8 +29,28 @@ wrdata coarse.txt v(xdut.xlpf.mid) v(xdut.vctrl) v(ref) v(xdut.b0)
 .endc
 """
 
+# Forced run of a mismatch sample: vctrl held 30 mV under the table preset until 235 ns,
+# then 10 mV over it, 60 ns of ring each
+FORCED_STOP_NS = 300
+FORCED_SWITCH_NS = 235.0
+FORCED_CONTROL = """vforce xdut.vctrl 0 pwl(0 {{vpreset - 0.03}} {switch}n {{vpreset - 0.03}} {edge}n {{vpreset + 0.01}})
+.control
+set wr_singlescale
+set wr_vecnames
+save v(xdut.vctrl) v(xdut.b0)
+tran 50p {stop}n uic
+wrdata forced.txt v(xdut.vctrl) v(xdut.b0)
+.endc
+"""
+FORCED_PRESET = ".ic v(xdut.xlpf.mid)={vpreset} v(xdut.xlpf.xc1.1)={vpreset}"
+
+# A sample's preset lies this far over its lock voltage: the filter's loss while en is low
+# less the kick of the first comparison (6.8 to 7.6 mV at tt in runs V1 and E)
+HOLD_DROP_LESS_KICK = 0.0072
+
 FILTER_PRESET = ".include $ROOT/benches/preset.spice"
 REF_SHIFT = ".param ref_shift = 0"
+
 
 # The benches drive en, oe and code through kit buffers
 KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
@@ -115,7 +135,28 @@ def coarse_start(folder, coarse_deck, text, header, netlist, vdd):
                           f"{start['ref_shift_ps']:.1f}e-12")
 
 
-def run(bench, folder, header, netlist, vdd):
+def forced_vctrl(folder, deck, header, netlist, vdd):
+    """vctrl of a 10 ns period in this sample, from the whole circuit with vctrl forced.
+
+    A ring and bias run can't find it, because ngspice draws each device's mismatch in the
+    order of the deck, so that only the whole circuit's deck gives the sample's devices."""
+    control = FORCED_CONTROL.format(switch=FORCED_SWITCH_NS, edge=FORCED_SWITCH_NS + 0.1, stop=FORCED_STOP_NS)
+    text = re.sub(r"\.control.*?\.endc\n", control, deck, flags=re.S).replace(FILTER_PRESET, FORCED_PRESET)
+    waves, seconds = simulate(folder, "forced", with_shift(compose(text, header, netlist), "{ref_shift_table}"),
+                              FORCED_STOP_NS, "forced.txt")
+    vctrl = coarse.forced_vctrl(waves, FORCED_SWITCH_NS * 1e-9, vdd)
+    print(f"settled: a 10 ns period at vctrl {vctrl:.4f} V in the forced run", file=sys.stderr, flush=True)
+    return {"forced_vctrl_v": vctrl, "forced_cpu_s": seconds}
+
+
+def measured(bench, folder, deck, text, vdd):
+    """Run the measured deck and return its figures."""
+    stop_ns = float(re.search(r"^tran \S+ (\S+)n uic", deck, re.M).group(1))
+    _, seconds = simulate(folder, "measured", text, stop_ns, "waves.txt")
+    return {**benchpost.run(bench, folder, ROOT / "benches" / "stim", vdd), "measured_cpu_s": seconds}
+
+
+def run(bench, folder, header, netlist, vdd, sample=False):
     """Figures of one bench that starts locked."""
     deck = (ROOT / "benches" / f"{bench}.sp").read_text()
 
@@ -126,34 +167,53 @@ def run(bench, folder, header, netlist, vdd):
     if deck.count(FILTER_PRESET) != 1:
         raise RunError(f"benches/{bench}.sp does not include the filter preset once")
 
-    # coarse run from the corner's filter preset and reference shift
+    # Run the measured deck straight from the bench's table at a nominal corner, because the
+    # table holds a start from which it was locked. A coarse run follows only if it was not.
+    if not sample:
+        try:
+            figures = measured(bench, folder, deck, with_shift(compose(deck, header, netlist), "{ref_shift_table}"), vdd)
+            return {"coarse_runs": 0, "coarse_cpu_s": 0.0, **figures}
+        except benchpost.NotLocked as error:
+            print(f"settled: {error}; starting again from a coarse run", file=sys.stderr, flush=True)
+
+    # coarse run from the bench's table, or from a sample's forced run
     coarse_deck = re.sub(r"\.control.*?\.endc\n", COARSE_CONTROL.format(stop=COARSE_STOP_NS), deck, flags=re.S)
-    text = with_shift(compose(coarse_deck, header, netlist), "{ref_shift_table}")
-    start = coarse_start(folder, coarse_deck, text, header, netlist, vdd)
+    first = coarse_deck
+    forced = {}
+    if sample:
+        forced = forced_vctrl(folder, deck, header, netlist, vdd)
+        preset = forced["forced_vctrl_v"] + HOLD_DROP_LESS_KICK
+        first = coarse_deck.replace(FILTER_PRESET, preset_line({"preset_vctrl_v": preset, "preset_mid_v": preset}))
+    text = with_shift(compose(first, header, netlist), "{ref_shift_table}")
+    start = {**forced, **coarse_start(folder, coarse_deck, text, header, netlist, vdd)}
     (folder / "start.json").write_text(json.dumps({"bench": bench, "start": start}, indent=1) + "\n")
 
     # measured run from the coarse run's filter voltages, with the reference aligned to the ring
     text = with_shift(compose(deck.replace(FILTER_PRESET, preset_line(start)), header, netlist),
                       f"{start['ref_shift_ps']:.1f}e-12")
-    stop_ns = float(re.search(r"^tran \S+ (\S+)n uic", deck, re.M).group(1))
-    _, seconds = simulate(folder, "measured", text, stop_ns, "waves.txt")
-    figures = benchpost.run(bench, folder, ROOT / "benches" / "stim", vdd)
-    return {**start, **figures, "measured_cpu_s": seconds}
+    return {**start, **measured(bench, folder, deck, text, vdd)}
+
+
+def bench_main(label, measure):
+    """Run measure(folder, header, netlist, vdd) in signoff's environment and print its figures,
+    or say why it failed and return 1."""
+    try:
+        figures = measure(*spicerun.environment())
+    except (RunError, spicerun.SpiceError, benchpost.BenchError, waveform.WaveformError, ValueError,
+            OSError) as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        return 1
+    benchpost.print_figures(figures)
+    return 0
 
 
 def main(argv):
     if len(argv) != 2 or argv[1] not in BENCHES:
         print(f"usage: settled.py {{{','.join(BENCHES)}}}", file=sys.stderr)
         return 2
-    try:
-        folder, header, netlist, vdd = spicerun.environment()
-        figures = run(argv[1], folder, header, netlist, vdd)
-    except (RunError, spicerun.SpiceError, benchpost.BenchError, waveform.WaveformError, ValueError,
-            OSError) as error:
-        print(f"settled: {argv[1]}: {error}", file=sys.stderr)
-        return 1
-    benchpost.print_figures(figures)
-    return 0
+    return bench_main(f"settled: {argv[1]}",
+                      lambda folder, header, netlist, vdd: run(argv[1], folder, header, netlist, vdd,
+                                                               sample=spicerun.sample()))
 
 
 if __name__ == "__main__":

@@ -42,3 +42,8 @@ def environment():
                 os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]))
     except (KeyError, ValueError) as error:
         raise SpiceError(f"signoff environment incomplete: {error}") from None
+
+
+def sample():
+    """Whether signoff runs this bench as a mismatch sample, which it tells by a seed."""
+    return bool(os.environ.get("SIGNOFF_SEED", ""))

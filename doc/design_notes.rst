@@ -477,33 +477,46 @@ made larger alone, because they must stay copies of the tap path's.
 Benches that start locked
 -------------------------
 
-The sweep, DNL, toggle and power benches start with the loop locked, and their
-measured window opens 2.5 frames (100 ns) after the ring's release. Each is a
-command bench, ``benches/settled.py``, that runs the bench's own deck in ngspice
-with the same models, seed and netlist for every step, so a mismatch sample draws
-the same devices in every run.
+The sweep, DNL, toggle and power benches, and the model bench's run at code 64,
+start with the loop locked, and their measured window opens 2.5 frames (100 ns)
+after the ring's release. Each is a command bench, ``benches/settled.py``, that
+runs the bench's own deck in ngspice with the same models, seed and netlist for
+every step, so a mismatch sample draws the same devices in every run.
 
-1. The coarse run starts both filter capacitors at the corner's table voltage
-   (``benches/preset.spice``), moves every reference edge after the release by
-   the corner's table shift (``benches/fixture.spice``), and stops at 440 ns.
-   The table voltage is the corner's lock voltage plus what the filter discharge
-   takes while ``en`` is low (8 to 9 mV), and the table shift is the corner's
-   aligned shift, both from the sweep bench's coarse runs (run S2), so at the
-   nominal corners the coarse run starts within 3 ps a period of 10 ns. It must
-   be locked over its last 120 ns. If it is not, a further coarse run starts from
-   the filter voltages at its end with the same shift, up to three runs in all.
-   A mismatch sample can lock 25 mV from the table voltage. A run that is locked
-   at its end but ran more than 30 ps a period off 10 ns over its first periods
-   started too far from its lock voltage for its early phase to hold, so a
-   further run starts from its locked voltages and shift too. If the last run is
-   not locked at its end, the last locked run gives the start.
-2. The measured run starts both capacitors at the coarse run's locked voltages,
-   plus what the coarse run lost before the release, less the kick of the first
-   comparison. It moves the reference edges after the release by the coarse
-   run's shift plus the phase error that the coarse run showed at its third
-   ring edge, less the drift that the coarse run's early frequency error built
-   up by then, so the ring runs at its locked phase from the first comparisons
-   on.
+1. At a nominal corner the measured run starts straight from the bench's own
+   table, two constants a corner at the top of its deck: the filter preset
+   ``vpreset``, which ``benches/preset.spice`` puts on both filter capacitors,
+   and the reference shift ``ref_shift_table``, by which the fixture moves every
+   reference edge after the release. Each table holds a start after which the
+   bench's measured run, with the bench's own step control, was locked (runs E,
+   V1, V2 and V3). If the measured run is not locked in its window, the bench
+   runs the coarse run of step 3 from its table and the measured run again.
+2. A mismatch sample can lock 25 mV from the table voltage, so it first finds
+   its own lock voltage in a forced run: the whole circuit's deck with
+   ``vctrl`` held 30 mV under the table voltage until 235 ns and 10 mV over it
+   until 300 ns, about 60 ns of ring at each level. The frequency of the last two
+   periods at each level, taken as linear in ``vctrl``, gives the ``vctrl`` of a
+   10 ns period. Only the whole circuit's deck can give it, because ngspice draws
+   each device's mismatch in the order of the deck (Design failures, A
+   ring-and-bias search for a mismatch sample's start). At tt the forced run
+   found 0.3003 V where the coarse run had locked at 0.3001 V, and 0.3258 V in
+   sample 3, which had locked at 0.3252 V (run W0, trtol 7 in both). The coarse
+   run then starts at that voltage plus 7.2 mV, the filter's loss while ``en``
+   is low less the first comparison's kick (6.8 to 7.6 mV in runs V1 and E).
+3. The coarse run stops at 440 ns. It must be locked over its last 120 ns. If
+   it is not, a further coarse run starts from the filter voltages at its end
+   with the same shift, up to three runs in all. A run that is locked at its end
+   but ran more than 30 ps a period off 10 ns over its first periods started too
+   far from its lock voltage for its early phase to hold, so a further run starts
+   from its locked voltages and shift too. If the last run is not locked at its
+   end, the last locked run gives the start.
+4. The measured run after a coarse run starts both capacitors at the coarse
+   run's locked voltages, plus what the coarse run lost before the release, less
+   the kick of the first comparison. It moves the reference edges after the
+   release by the coarse run's shift plus the phase error that the coarse run
+   showed at its third ring edge, less the drift that the coarse run's early
+   frequency error built up by then, so the ring runs at its locked phase from
+   the first comparisons on.
 
 The shift is needed because the ring's first tap-0 edge comes about 0.78 ns after
 the reference edge that releases it (logic clock-to-output, the hold path and one
@@ -517,15 +530,19 @@ voltage that C1 and C2 settle to, and is taken off the preset.
 
 A bench starts only from the constants in its own files and from the runs that it
 makes at its own corner and seed, so a mismatch sample finds its own lock voltage.
-No result of an earlier run is read. Each bench leaves its starting point in its
-run folder (``start.json``) for the reader, and prints its figures
-(``release_delay_ps``, ``locked_phase_ps``, ``ref_shift_ps``,
-``hold_drop_v``, ``kick_v``, ``early_drift_ps``, the filter voltages and
-``coarse_runs``) with its own.
+No result of an earlier run is read. A bench that ran a coarse run leaves its
+starting point in its run folder (``start.json``) for the reader, and prints it
+(``release_delay_ps``, ``locked_phase_ps``, ``ref_shift_ps``, ``hold_drop_v``,
+``kick_v``, ``early_drift_ps`` and the filter voltages) with its own figures.
+Every bench prints ``coarse_runs``, which is 0 for a start from the table, and a
+sample prints ``forced_vctrl_v``.
 
 Every such bench fails if its last coarse run is not locked at its end, or if the
 loop is not locked over the measured window (every ring period within 10 ns ±
-20 ps, the phase within 75 ps of its final value).
+20 ps, the phase within 75 ps of its final value). A table that no longer fits
+the circuit therefore costs a coarse run and a second measured run, and never a
+figure. The tables must be found again when the circuit changes, from the
+``start.json`` of a run that needed its coarse run.
 
 The DNL bench also prints the loop's share of its figure. Every code of the
 window closes within the first ring period of its frame, so the bench takes that
@@ -548,10 +565,13 @@ Simulator settings
 
 ngspice cuts its truncation-error tolerance (trtol) from 7 to 1 when a deck holds
 XSPICE devices, as every whole-circuit deck does through the co-simulated lap
-controller. Every run that gives a figure keeps that tight setting. Only the
-coarse runs of the benches that start locked set ``xtrtol=7``, which restores
-trtol 7 and halves their time, because a coarse run gives a start and no figure,
-and the measured run after it checks its own lock.
+controller, and ``xtrtol=7`` restores trtol 7, which halves a run. The DNL,
+sweep, toggle and model benches keep trtol 1 in every run. The lock and power
+benches set ``xtrtol=7`` in their decks, because their figures move by less than
+a tenth of their margin with it (below). Every run of a bench, forced, coarse or
+measured, uses the bench's one setting, because the two settings lock up to
+2.5 mV apart (Design failures, Coarse and measured runs with different step
+control).
 
 The setting was chosen on the DNL bench, whose steps are the smallest figure that
 the simulator must resolve. One start at tt and one at ss_cold (the DNL bench's
@@ -606,12 +626,57 @@ showed in the loop: the spread of the frame periods in the DNL window was
 samples failed the lock check (a period 22.1 and 21.7 ps off 10 ns) only with
 ``xtrtol=7``.
 
-The other benches were compared at tt from their own starts (the power bench of
-run D0 and the sweep of run R), with ``xtrtol=7`` against trtol 1 and gear. The sweep moved its LSB by 0.043 ps, well within a
-tenth of its margin, but its INL by 0.081 LSB (0.353 against 0.272), more than
-a tenth of the 0.65 LSB margin, and the power bench moved by 0.8 µW. The sweep
-alone would have been enough to drop ``xtrtol=7`` from every measured run, so
-every measured run and the lock run now keep trtol 1.
+The other benches were compared at tt from the starts of run E, whose measured
+runs kept trtol 1, by their measured runs with ``xtrtol=7`` from the same start
+(runs W0 and W1). A figure may move by a tenth of its margin at most.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - trtol 1 (run E)
+     - ``xtrtol=7``
+     - Tenth of the margin
+     - Setting kept
+   * - lock time (µs)
+     - 1.1919
+     - 1.1819
+     - 0.081
+     - ``xtrtol=7``
+   * - start-up time (ns)
+     - 6.411
+     - 6.391
+     - 9.36
+     - ``xtrtol=7``
+   * - analog power (µW)
+     - 358.89
+     - 360.61
+     - 4.11
+     - ``xtrtol=7``
+   * - sweep LSB (ps)
+     - 151.518
+     - 151.484
+     - 0.45
+     - trtol 1
+   * - sweep INL (LSB)
+     - 0.076
+     - 0.178
+     - 0.092
+     - trtol 1
+   * - toggle, first pulse error (LSB)
+     - 0.037
+     - 0.110
+     - 0.046
+     - trtol 1
+   * - width at code 64 against the model (ps)
+     - 10453.9
+     - 10465.8
+     - 6.5
+     - trtol 1
+
+The sweep's INL, the toggle bench's first pulse and the model bench's width at
+code 64 move by more than a tenth of their margin, so those benches keep trtol 1.
+The lock run starts from a discharged filter and needs no start.
 
 Transistor count
 ----------------

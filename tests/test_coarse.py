@@ -125,3 +125,48 @@ def test_a_run_that_locked_far_from_its_start_is_run_again():
         assert coarse.started_far(far)
     with pytest.raises(KeyError):
         coarse.started_far({"ref_shift_ps": 900.0})
+
+
+def forced_waves(low_period, high_period, low=0.28, high=0.32, switch=235e-9, stop=300e-9, start=173.5e-9):
+    """A ring started at start, with vctrl and the period at one level up to switch and at
+    another after it."""
+    time = np.arange(0, stop, 2e-12)
+    rises = list(np.arange(start, switch, low_period))
+    rises += list(np.arange(rises[-1] + high_period, stop, high_period))
+    vctrl = np.where(time < switch, low, high)
+    return {"time": time, "v(xdut.vctrl)": vctrl, "v(xdut.b0)": square(time, rises, 2e-9)}
+
+
+def test_forced_vctrl_interpolates_on_frequency():
+    # 1/10.5 ns at 0.28 V and 1/9.5 ns at 0.32 V: 100 MHz lies 0.4875 of the way up
+    found = coarse.forced_vctrl(forced_waves(10.5e-9, 9.5e-9), 235e-9, VDD)
+    expected = 0.28 + (1e8 - 1 / 10.5e-9) / (1 / 9.5e-9 - 1 / 10.5e-9) * 0.04
+    assert found == pytest.approx(expected, abs=1e-4)
+    assert found == pytest.approx(0.2995, abs=1e-3)
+
+
+def test_forced_vctrl_extrapolates_beyond_the_higher_level():
+    found = coarse.forced_vctrl(forced_waves(11.4e-9, 10.2e-9, low=0.29), 235e-9, VDD)
+    assert 0.32 < found < 0.33
+
+
+def test_forced_vctrl_fails_when_the_ring_slows_at_the_higher_level():
+    with pytest.raises(ValueError, match="no faster"):
+        coarse.forced_vctrl(forced_waves(9.5e-9, 10.5e-9), 235e-9, VDD)
+
+
+def test_forced_vctrl_fails_with_too_few_periods():
+    with pytest.raises(ValueError, match="3 needed"):
+        coarse.forced_vctrl(forced_waves(10e-9, 10e-9, stop=250e-9), 235e-9, VDD)
+
+
+def test_forced_vctrl_fails_without_the_ring():
+    waves = forced_waves(10e-9, 10e-9)
+    del waves["v(xdut.b0)"]
+    with pytest.raises(waveform.WaveformError):
+        coarse.forced_vctrl(waves, 235e-9, VDD)
+
+
+def test_forced_vctrl_fails_when_vctrl_was_not_raised():
+    with pytest.raises(ValueError, match="not forced higher"):
+        coarse.forced_vctrl(forced_waves(10.5e-9, 9.5e-9, low=0.32, high=0.28), 235e-9, VDD)

@@ -69,3 +69,66 @@ def test_an_unlocked_last_run_falls_back_to_the_last_locked_one(outcomes):
 def test_no_locked_run_fails(outcomes):
     with pytest.raises(coarse.NotLocked):
         outcomes(None, None, None)
+
+
+@pytest.fixture
+def bench_runs(monkeypatch, tmp_path):
+    """A whole bench run whose measured runs give these lock outcomes in turn."""
+    decks = []
+    locked = []
+
+    def simulate(folder, name, text, stop_ns, waves_name):
+        decks.append((name, text))
+        return None, 60.0
+
+    def post(bench, folder, schedule_folder, vdd):
+        if not locked.pop(0):
+            raise settled.benchpost.NotLocked("loop not locked in the measured window")
+        return {"figure": 1.0}
+
+    (tmp_path / "lapctl.vvp").write_text("")
+    monkeypatch.setattr(settled, "simulate", simulate)
+    monkeypatch.setattr(settled.benchpost, "run", post)
+    monkeypatch.setattr(settled.coarse, "start_point", lambda waves, release, vdd, need_lock=True: start(0.0))
+    # the fixture's shift comes in with the includes
+    monkeypatch.setattr(settled, "compose", lambda text, header, netlist: text + settled.REF_SHIFT + "\n")
+
+    def run(bench, outcomes, sample=False):
+        locked[:] = outcomes
+        decks.clear()
+        figures = settled.run(bench, tmp_path, "h", "n", 1.2, sample=sample)
+        return figures, [name for name, _ in decks], decks
+    return run
+
+
+def test_a_table_start_runs_the_measured_deck_alone(bench_runs):
+    figures, names, decks = bench_runs("sweep", [True])
+    assert names == ["measured"] and figures["coarse_runs"] == 0
+    assert ".param ref_shift = {ref_shift_table}" in decks[0][1]
+    assert "benches/preset.spice" in decks[0][1]
+
+
+def test_a_table_start_not_locked_runs_a_coarse_run_and_again(bench_runs):
+    figures, names, decks = bench_runs("toggle", [False, True])
+    assert names == ["measured", "coarse1", "measured"] and figures["coarse_runs"] == 1
+    assert "0.30000" in decks[2][1] and "900.0e-12" in decks[2][1]
+
+
+def test_a_mismatch_sample_starts_from_its_forced_run(bench_runs, monkeypatch):
+    monkeypatch.setattr(settled.coarse, "forced_vctrl", lambda waves, switch, vdd: 0.29)
+    figures, names, decks = bench_runs("sweep", [True], sample=True)
+    assert names == ["forced", "coarse1", "measured"]
+    assert figures["forced_vctrl_v"] == 0.29 and figures["coarse_runs"] == 1
+    assert "vforce xdut.vctrl" in decks[0][1] and "benches/preset.spice" not in decks[0][1]
+    assert "{vpreset - 0.03}" in decks[0][1] and "{vpreset + 0.01}" in decks[0][1]
+    assert "v(xdut.vctrl)=0.29720" in decks[1][1] and "benches/preset.spice" not in decks[1][1]
+
+
+def test_the_dnl_bench_starts_from_its_table(bench_runs):
+    _, names, decks = bench_runs("dnl", [True])
+    assert names == ["measured"] and ".param ref_shift_table" in decks[0][1]
+
+
+def test_a_run_not_locked_after_its_coarse_run_fails(bench_runs):
+    with pytest.raises(settled.benchpost.NotLocked):
+        bench_runs("dnl", [False, False])

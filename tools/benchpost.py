@@ -31,6 +31,10 @@ class BenchError(RuntimeError):
     pass
 
 
+class NotLocked(BenchError):
+    pass
+
+
 def edges(waves, name, vdd, edge="rise"):
     (time, value) = waveform.need(waves, "time", name)
     return waveform.crossings(time, value, vdd / 2, edge)
@@ -59,7 +63,7 @@ def level_at(changes, at):
 def check_lock(waves, start, stop, vdd):
     faults = lock.lock_faults(edges(waves, "v(ref)", vdd), edges(waves, "v(xdut.b0)", vdd), start, stop)
     if faults:
-        raise BenchError("loop not locked in the measured window: " + "; ".join(faults))
+        raise NotLocked("loop not locked in the measured window: " + "; ".join(faults))
 
 
 def measured_pulses(waves, schedule, vdd):
@@ -230,7 +234,7 @@ def lock_figures(waves, schedule, vdd):
     ref = edges(waves, "v(ref)", vdd)
     ring = edges(waves, "v(xdut.b0)", vdd)
     locked = lock.lock_time(en_rise, ref, ring, stop)
-    figures = {"vctrl_at_enable_mv": at_enable * 1e3, "vctrl_final_v": float(vctrl[-1])}
+    figures = {"en_rise_ns": en_rise * 1e9, "vctrl_at_enable_mv": at_enable * 1e3, "vctrl_final_v": float(vctrl[-1])}
     figures["locked_phase_ps"] = lock.final_phase(ref, ring) * 1e12
     figures["lock_us"] = (stop - en_rise) * 1e6 if locked is None else locked * 1e6
     (reference,) = waveform.need(waves, "iref")

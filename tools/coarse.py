@@ -102,3 +102,31 @@ def start_point(waves, release, vdd, need_lock=True):
 def started_far(start):
     """Whether a locked coarse run's early frequency error is too large for its shift to hold."""
     return abs(start["early_drift_ps"]) > EARLY_DRIFT_LIMIT * 1e12
+
+
+def forced_vctrl(waves, switch, vdd, settle=25e-9):
+    """vctrl of a 10 ns ring period, from a run with vctrl forced to one level and then to a
+    higher one at switch. Each level's frequency is the mean of its last two periods, taken
+    once the ring has run settle past its start or the switch, and the frequency is taken as
+    linear in vctrl."""
+    time, forced, ring = waveform.need(waves, "time", "v(xdut.vctrl)", "v(xdut.b0)")
+    edges = waveform.crossings(time, ring, vdd / 2, "rise")
+    if len(edges) == 0:
+        raise ValueError("the ring never started in the forced run")
+    levels = []
+    frequencies = []
+    for begin, end in ((edges[0] + settle, switch), (switch + settle, time[-1])):
+        inside = edges[(edges >= begin) & (edges <= end)]
+        if len(inside) < 3:
+            raise ValueError(f"{len(inside)} ring edges between {begin * 1e9:.1f} and {end * 1e9:.1f} ns, 3 needed")
+        periods = np.diff(inside[-3:])
+        if abs(periods[1] - periods[0]) > 0.002 * periods[1]:
+            raise ValueError(f"the ring period still moves after {begin * 1e9:.1f} ns")
+        levels.append(float(np.mean(forced[(time >= inside[-3]) & (time <= inside[-1])])))
+        frequencies.append(1 / float(np.mean(periods)))
+    if levels[1] <= levels[0]:
+        raise ValueError("vctrl was not forced higher after the switch")
+    if frequencies[1] <= frequencies[0]:
+        raise ValueError("the ring ran no faster at the higher vctrl")
+    low, high = levels
+    return low + (1 / lock.PERIOD - frequencies[0]) * (high - low) / (frequencies[1] - frequencies[0])

@@ -164,10 +164,14 @@ run folder. `make schematic-png` redraws `doc/img/ring_stage.png`
 and `doc/img/bias.png` from their schematics after you change them, and needs
 `xvfb-run` (Debian package xvfb), because xschem draws PNGs only on an X display.
 
-The benches that start locked find their own start at their own corner and seed:
-a coarse run of the whole circuit from the corner's table voltage and reference
-shift in `benches/preset.spice` and `benches/fixture.spice`, then the measured run.
-No bench reads a result of an earlier run.
+The benches that start locked find their own start at their own corner and seed.
+At a nominal corner the measured run starts from the bench's own table
+(`vpreset` and `ref_shift_table` at the top of its deck), a start from which it
+was locked, and a coarse run of the whole circuit comes first only if it was not.
+A mismatch sample first finds the vctrl of a 10 ns period in a run of the whole
+circuit with vctrl forced, then runs a coarse run from there. No bench reads a
+result of an earlier run. When you change the circuit, update each table from the
+`start.json` of a run that needed its coarse run.
 
 ## Repository
 
