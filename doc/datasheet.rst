@@ -94,9 +94,8 @@ Times are from the frame's opening edge, the rising edge of tap 0.
 Characteristics
 ---------------
 
-Every figure below comes from run E, the whole ``.ci/run`` on a clean clone that
-the README names, except at ff_hot, where the benches that start locked come from
-runs V2 (README, Results). The transistor figures come from the drawn ring and
+Every figure below comes from run J, the whole ``.ci/run`` on a clean clone that
+the README names (README, Results). The transistor figures come from the drawn ring and
 replica bias, extracted from their layout, with the other blocks from their
 schematics. The model figures come from the real-number model with the parameters
 that its bench measured on transistors at the same corner. The logic's figures
@@ -110,31 +109,31 @@ come from the routed lap controller.
      - Limit
      - Condition
    * - LSB
-     - 151.52 ps (151.55 at ss_cold, 151.54 at ff_hot)
+     - 151.53 ps (151.54 at ss_cold, 151.53 at ff_hot)
      - 146.955 to 156.045 ps
      - least-squares slope over 21 codes from 0 to 127, transistors
    * - Offset
-     - 759.3 ps (1198.3 at ss_cold, 541.4 at ff_hot)
+     - 758.9 ps (1199.6 at ss_cold, 541.8 at ff_hot)
      - reported
      - intercept of the same fit, untrimmed, transistors
    * - Endpoint INL, all codes
-     - 0.024 LSB (0.019 at ss_cold, 0.029 at ff_hot)
+     - 0.029 LSB (0.019 at ss_cold, 0.030 at ff_hot)
      - 1 LSB
      - the 128 codes of the model
    * - Endpoint INL, sweep
-     - 0.076 LSB
+     - 0.084 LSB
      - 1 LSB at tt
      - the 21 codes of the sweep, transistors
    * - Model against transistors
-     - 0.073 LSB (0.094 at ss_cold, 0.068 at ff_hot)
+     - 0.090 LSB (0.110 at ss_cold, 0.072 at ff_hot)
      - 0.5 LSB
      - width at code 64
    * - DNL
-     - 0.055 LSB (0.132 at ss_cold, no figure yet at ff_hot)
+     - 0.042 LSB (0.155 at ss_cold, 0.082 at ff_hot)
      - 0.5 LSB
      - codes 16 to 50, across the first lap boundary, transistors
    * - Odd-even term
-     - 0.006 LSB (-0.007 at ss_cold, -0.012 at ff_hot)
+     - 0.008 LSB (-0.006 at ss_cold, -0.012 at ff_hot)
      - reported
      - half the difference of the mean even and odd steps, model
    * - Bad pulses
@@ -142,7 +141,7 @@ come from the routed lap controller.
      - 0
      - frames of the sweep without one full-swing pulse, transistors
    * - Lock time
-     - 1.19 µs (1.38 at ss_cold, 1.09 at ff_hot)
+     - 1.18 µs (1.40 at ss_cold, 1.10 at ff_hot)
      - 2 µs
      - from ``en`` rising, filter discharged, transistors
    * - Pump reference start-up
@@ -150,11 +149,11 @@ come from the routed lap controller.
      - 100 ns
      - to 90% of the final current, transistors
    * - First pulse after ``oe`` toggles
-     - 0.037 LSB (0.045 at ss_cold, 0.010 at ff_hot)
+     - 0.051 LSB (0.072 at ss_cold, 0.024 at ff_hot)
      - 0.5 LSB
      - code 100, against the burst's last pulse, transistors
    * - Analog power
-     - 358.9 µW
+     - 360.6 µW
      - 400 µW
      - locked, code 64, 1.2 V, 27 C, transistors
    * - Loop phase margin
@@ -174,12 +173,9 @@ come from the routed lap controller.
      -
      - 100 MHz reference, four periods a frame
 
-In mismatch the DNL row is met in every sample, from two runs. Of the four
-fixed-seed samples at tt, samples 2, 3 and 4 give 0.263 LSB (code 38), 0.262 LSB
-(code 18) and 0.336 LSB (code 20) in run E. Sample 1 gave no figure there,
-because its coarse runs still set ``xtrtol=7``, and gives 0.387 LSB (code 26) in
-run V1, with sample 2 at 0.254 LSB in the same run. The 0.25 LSB stretch is not
-met in mismatch.
+In mismatch the DNL row is met in every sample. The four fixed-seed samples at tt
+give 0.377 LSB (code 26), 0.259 LSB (code 38), 0.261 LSB (code 18) and 0.341 LSB
+(code 20) in run J. The 0.25 LSB stretch is not met in mismatch.
 
 The ring stage with its A and B tap buffers, and the replica bias that sets its
 starving currents, are drawn below from their schematics by
@@ -198,9 +194,8 @@ starving currents, are drawn below from their schematics by
 Curves
 ------
 
-The plots are drawn by ``tools/plots.py`` from the spec folder of run E, with the
-sweep and model at ff_hot from runs V2. The DNL plot holds tt, ss_cold and
-mismatch samples 2 to 4 of run E.
+The plots are drawn by ``tools/plots.py`` from the spec folder of run J. The lock
+bench stops at 1.8 µs when the loop has locked by then.
 
 .. figure:: img/model.png
 

@@ -422,7 +422,83 @@ and the rest is the step sigma of the ring and the tap path together. Taking eac
 width back to a 10 ns period moved the DNL by -0.015 to +0.004 LSB, so the loop's
 share is small against both. The tap path's drivers and mirror remove the nominal
 odd-even part, which leaves the sample's own part and the step sigma. Each
-sample's split with the new tap path is in Open rows (run E).
+sample's split with the new tap path is in Error split (run J).
+
+Error split
+-----------
+
+The DNL bench's steps of run J at each corner and in each mismatch sample, split
+as above into an odd-even part and the rest, beside the loop's share (the spread
+of the frame periods and the DNL with each width taken back to a 10 ns period)
+and the model's odd-even term from the block runs of the same corner. The ring's
+own part in mismatch and the tap path's part per sample have not been split yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run J
+     - DNL (LSB), worst code
+     - Odd-even part (LSB)
+     - Rest, sigma (LSB)
+     - Frame period spread (ps)
+     - DNL at a 10 ns period (LSB)
+     - Model odd-even term (LSB)
+   * - tt
+     - 0.042 (18)
+     - +0.012
+     - 0.018
+     - 6.8
+     - 0.045
+     - +0.008
+   * - ss_cold
+     - 0.155 (32)
+     - +0.070
+     - 0.042
+     - 15.4
+     - 0.135
+     - -0.006
+   * - ff_hot
+     - 0.082 (34)
+     - +0.042
+     - 0.023
+     - 7.3
+     - 0.074
+     - -0.012
+   * - sample 1, vctrl 0.277 V
+     - 0.377 (26)
+     - -0.077
+     - 0.101
+     - 5.8
+     - 0.373
+     -
+   * - sample 2, vctrl 0.281 V
+     - 0.259 (38)
+     - -0.122
+     - 0.089
+     - 8.0
+     - 0.250
+     -
+   * - sample 3, vctrl 0.324 V
+     - 0.261 (18)
+     - -0.061
+     - 0.092
+     - 8.8
+     - 0.250
+     -
+   * - sample 4, vctrl 0.308 V
+     - 0.341 (20)
+     - +0.125
+     - 0.088
+     - 6.6
+     - 0.336
+     -
+
+At the nominal corners the odd-even part on transistors is small, and at ss_cold
+it is larger than the model's, which points at the B tap's skew there
+(``tap_skew_ss_cold``) or the loop, whose frame periods spread twice as far as at
+the other corners. In mismatch the rest, 0.088 to 0.101 LSB sigma, is over the
+0.08 LSB aimed at, and the odd-even part moves from -0.122 to +0.125 LSB with the
+sample, as the mirror's own mismatch predicts (Mismatch of the tap path).
 
 Mismatch of the tap path
 ------------------------
@@ -500,7 +576,7 @@ every step, so a mismatch sample draws the same devices in every run.
    each device's mismatch in the order of the deck (Design failures, A
    ring-and-bias search for a mismatch sample's start). At tt the forced run
    found 0.3003 V where the coarse run had locked at 0.3001 V, and 0.3258 V in
-   sample 3, which had locked at 0.3252 V (run W0, trtol 7 in both). The coarse
+   sample 3, which had locked at 0.3252 V (run H1, trtol 7 in both). The coarse
    run then starts at that voltage plus 7.2 mV, the filter's loss while ``en``
    is low less the first comparison's kick (6.8 to 7.6 mV in runs V1 and E).
 3. The coarse run stops at 440 ns. It must be locked over its last 120 ns. If
@@ -628,7 +704,7 @@ samples failed the lock check (a period 22.1 and 21.7 ps off 10 ns) only with
 
 The other benches were compared at tt from the starts of run E, whose measured
 runs kept trtol 1, by their measured runs with ``xtrtol=7`` from the same start
-(runs W0 and W1). A figure may move by a tenth of its margin at most.
+(runs H1 and H2). A figure may move by a tenth of its margin at most.
 
 .. list-table::
    :header-rows: 1
@@ -710,82 +786,86 @@ The benches add nine kit buffers (36 transistors) on ``en``, ``oe`` and ``code``
 Simulation cost
 ---------------
 
-The CPU time of each run was sampled every 5 seconds from ``/proc`` during run E,
-from its start, with up to sixteen runs sharing the eight cores. Every run of run
-E kept trtol 1 but the coarse runs, which still set ``xtrtol=7`` then. A coarse
-run of 440 ns took about 3 CPU minutes. The table gives the CPU minutes of each
-bench, all of its runs together.
+Each bench prints the CPU seconds of its own ngspice runs (``*_cpu_s``). The table
+gives them for run J, in CPU minutes, with up to sixteen runs sharing the eight
+cores. No bench at a nominal corner needed a coarse run there, and every mismatch
+sample needed one.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Simulated
+     - Step control
      - tt
      - ss_cold
      - ff_hot
-   * - sweep, coarse and measured
-     - 0.44 + 1.17 µs
-     - 22.6
-     - 18.6
-     - 25.0
-   * - dnl, coarse and measured
-     - 0.44 + 1.73 µs
-     - 32.8
-     - 27.6
-     - 36.2
-   * - dnl, mismatch samples 2 to 4 (two or three coarse runs)
-     - up to 3 × 0.44 + 1.73 µs
-     - 34.4 to 38.3
+   * - dnl, measured from the table
+     - 1.73 µs
+     - trtol 1
+     - 42.2
+     - 33.6
+     - 47.7
+   * - dnl, mismatch samples 1 to 4: forced, coarse and measured
+     - 0.30 + 0.44 + 1.73 µs
+     - trtol 1
+     - 5.0 to 5.5 + 8.1 to 8.3 + 39.6 to 40.4
      -
      -
-   * - lock
-     - 2.2 µs
-     - 34.4
-     - 27.3
-     - 39.2
-   * - toggle, coarse and measured
-     - 0.44 + 0.81 µs
-     - 16.3
-     - 13.4
-     - 18.0
-   * - power, coarse and measured
-     - 0.44 + 0.65 µs
-     - 13.2
+   * - sweep, measured from the table
+     - 1.17 µs
+     - trtol 1
+     - 27.2
+     - 21.5
+     - 30.7
+   * - toggle, measured from the table
+     - 0.81 µs
+     - trtol 1
+     - 17.7
+     - 14.5
+     - 20.4
+   * - lock, from a discharged filter
+     - 1.8 µs
+     - trtol 7
+     - 19.3
+     - 17.8
+     - 20.2
+   * - power, measured from the table
+     - 0.65 µs
+     - trtol 7
+     - 6.5
      -
      -
-   * - model: search, blocks, code 64 coarse and measured
-     - 0.09, 0.39, 0.44 and 0.41 µs
-     - 0.5 + 6.5 + 7.9
-     - 0.4 + 5.7 + 6.8
-     - 0.4 + 6.8 + 8.6
-   * - loop
-     - block runs
-     - 1.2
-     - 2.3
-     - 1.9
-   * - planted mux fault (model bench at each corner) and power fault
-     -
-     - 48.4 and 13.0
-     -
-     -
+   * - model: search, blocks, code 64 from the table
+     - 0.09, 0.39 and 0.41 µs
+     - trtol 7, 7 and 1
+     - 0.7 + 10.5 + 8.2
+     - 0.7 + 9.4 + 7.0
+     - 0.7 + 10.9 + 8.9
 
-Run E took 80.6 minutes (4838 s) on eight cores on a clean clone with nothing
-else on the machine, and about 556 CPU minutes, against 114 minutes and about 750
-CPU minutes for run C on the machine of that time. It exited with 2, because every
-bench that starts locked lost its figure at ff_hot (Design failures, Coarse and
-measured runs with different step control) and the planted mux fault could then
-not be judged. The coarse runs now keep trtol 1 as well, which adds about 2 CPU
-minutes to each of the 28 coarse runs of a ``.ci/run``, so the next run is
-expected near the 90 minutes planned. That has not been measured.
+Run J took 94.2 minutes (5654 s) on eight cores on a clean clone with nothing else
+on the machine, and about 653 CPU minutes (the machine's user and system time
+over the run). The rows of ``signoff/dator.toml`` took 84.9 minutes, and the planted
+faults, which signoff runs after every row, 8.9 minutes: the model bench at three
+corners for the mux fault, and the power bench for the power fault. The last rows
+to finish were the DNL bench's mismatch samples, each about 53 CPU minutes long.
 
-Earlier attempts cut the time: ``xtrtol=7`` (about half of every run, now given
-up for accuracy), stored starts (about 120 CPU minutes, withdrawn because they
-are a cache), the two configurations side by side (about 4 minutes), two runs a
-core so that the lock runs start early, a 200 ps step cap, which saved only 5% on
-a DNL run and was not adopted, and the model bench's code-64 run beside its block
-run. The coarse runs were cut from 640 to 440 ns, which needs a second coarse run
-at tt in the DNL bench and two or three in every mismatch sample.
+The machine of run J was slower than that of run E: run E's coarse deck of the
+sweep at tt took 300 CPU seconds on it against 172 in run E, and the spec check of
+the core configuration 113 s against 76 s. With the changes of run J (Design
+failures, CI past its two hours) the whole run cost about 650 CPU minutes on the
+slower machine, where run E's 556 would have cost about 970 by that ratio.
+
+Earlier attempts cut the time: ``xtrtol=7`` in every run (about half of each run,
+now kept only where a figure allows it), stored starts (about 120 CPU minutes,
+withdrawn because they are a cache), the two configurations side by side (about
+4 minutes), two runs a core so that the longest chains start at once, a 200 ps
+step cap, which saved only 5% on a DNL run and was not adopted, and the model
+bench's code-64 run beside its block run. A 200 ps step cap saved 6% of a coarse
+run with ``xtrtol=7`` at ff_hot (run H1), because the step is set by the circuit's
+edges and not by the cap. The next steps would be ``xtrtol=7`` for the sweep away
+from tt, where its INL is no row, and dropping the spare frame at the end of each
+measured run.
 
 Ring and bias sweep
 -------------------
@@ -1065,7 +1145,12 @@ Benches that start locked, in mismatch (row dnl_mismatch)
    odd-even parts of -0.118, -0.058 and +0.123 LSB and a rest of 0.085 to 0.092
    LSB sigma. Sample 1 gave no figure in run E, because its third coarse run
    still set ``xtrtol=7`` (Design failures, Coarse and measured runs with
-   different step control). Run V1, with the coarse runs at trtol 1, gave 0.045 LSB at tt from one coarse run, and 0.387 LSB (code 26) and 0.254 LSB (code 27) in samples 1 and 2, with odd-even parts of -0.076 and -0.119 LSB and a rest of 0.102 and 0.088 LSB sigma. Every sample now meets the row, though no single run has yet given all four with the final benches.
+   different step control). Run V1, with the coarse runs at trtol 1, gave
+   0.045 LSB at tt from one coarse run, and 0.387 LSB (code 26) and 0.254 LSB (code 27) in samples 1 and 2, with
+   odd-even parts of -0.076 and -0.119 LSB and a rest of 0.102 and 0.088 LSB
+   sigma. Run J, with each sample's start from a forced run and one coarse run,
+   gives all four in one run: 0.377 (code 26), 0.259 (code 38), 0.261 (code 18)
+   and 0.341 LSB (code 20), so the row is met (Error split).
 
 The extracted core in the whole circuit (done)
    Attempt 1 (run K): the whole-circuit benches kept the schematic ring with its
@@ -1409,6 +1494,21 @@ Coarse and measured runs with different step control
    its third coarse run, locked with vctrl steady to 0.1 mV, still showed single
    periods 23.5 and 27.5 ps off 10 ns. The coarse runs now use the measured
    run's step control (runs V1 and V2).
+
+CI past its two hours
+   The commit after run E, with every coarse run at trtol 1 as well, did not finish
+   ``.ci/run`` within the two hours that CI allows. The machine that ran it was
+   about 1.6 times slower than the one of run E (the spec check of the core
+   configuration took 126 s against 76 s), and run E's coarse deck of the sweep at
+   tt took 300 CPU seconds on the machine of run J against 172 in run E. Run E's
+   556 CPU minutes and 80.6 minutes were therefore about 130 minutes there, before
+   the coarse runs' extra cost. Four changes cut the cost: each bench starts at a
+   nominal corner from its own table without a coarse run, a mismatch sample takes
+   one coarse run after a forced run instead of two or three, the lock and power
+   benches run with ``xtrtol=7`` where their figures allow it, and the lock run
+   stops at 1.8 µs when the loop has locked by 1.65 µs (Benches that start locked,
+   Simulator settings, Simulation cost). Run J then took 94.2 minutes on the slower
+   machine.
 
 Close window of the model's block run
    With the tap path's mirror, the close path takes up to 1.9 ns at ss_cold, and

@@ -27,11 +27,12 @@ come.
        term: replica-matched starving currents, a close path of identical
        inverting stages around symmetric gates, equal mux loads and tap wires.
      - Now: the dnl bench at every corner and in four fixed-seed mismatch samples at
-       tt (rows dnl and dnl_mismatch), and the sweep's endpoint INL. DNL is 0.333
-       and 0.164 LSB at tt and ss_cold and 0.455 LSB in mismatch sample 2 (run F).
-       ff_hot and three samples are not locked in the window (R7), so the rows
-       are listed. To come: the model bench, which prints each budget term per
-       corner with even and odd steps apart.
+       tt (rows dnl and dnl_mismatch), and the sweep's endpoint INL. DNL is 0.042,
+       0.155 and 0.082 LSB at tt, ss_cold and ff_hot, and 0.259 to 0.377 LSB in
+       the four samples (run J). The model bench prints each budget term at the
+       step to code 33 per corner, the odd-even term apart (``model_step33_*``
+       and ``model_odd_even_lsb``), and the design notes split each DNL run into
+       its odd-even part and the rest (Error split).
    * - R2
      - With vctrl driving the starving gates directly, the ring spans 40 to
        100 MHz within 0.07 to 0.2 V, so Kvco is 300 to 900 MHz/V and the phase
@@ -105,16 +106,19 @@ come.
      - Every bench that starts locked presets both filter capacitors, starts
        the ring at a known phase and checks that the loop is locked in its
        measured window.
-     - Now: every bench that starts locked runs its deck twice in separate
-       ngspice processes: a coarse run from the table preset, then the measured
-       run from the coarse run's filter voltages, with the reference edges after
-       the release moved so that the ring starts at its locked phase. The
-       measured window opens 2.5 frames after the release, and the bench fails
-       unless every ring period is within 10 ns ± 20 ps and the phase within
-       75 ps of its final value over it. In run F the sweep is locked at every
-       corner, and the DNL and toggle benches at tt and ss_cold, but not at
-       ff_hot (79 and 112 ps of phase wander), and the DNL bench only in one of
-       four mismatch samples, whose lock voltages move by up to 65 mV. Listed.
+     - Now: every bench that starts locked starts its measured run, at a
+       nominal corner, from its own table of filter voltage and reference
+       shift, a start after which it was locked. A mismatch sample finds the
+       vctrl of a 10 ns period in a forced run of the whole circuit and runs one
+       coarse run from there, and its measured run starts from the coarse run's
+       filter voltages, with the reference edges after the release moved so
+       that the ring starts at its locked phase. A bench whose measured run is
+       not locked from its table runs a coarse run and then the measured run
+       again. The measured window
+       opens 2.5 frames after the release, and the bench fails unless every
+       ring period is within 10 ns ± 20 ps and the phase within 75 ps of its
+       final value over it. In run J every bench is locked at every corner from
+       its table, and every mismatch sample after one coarse run.
    * - R8
      - force_low, a clk0 register from 30 ns, falls only on the next frame's
        opening edge, so the reset-dominant latch misses the opening set.
@@ -205,12 +209,13 @@ is the whole sign-off run that the README names.
      - xtrtol=7, an aligned release with windows three frames after it, a
        sweep of about 20 codes, a lock run no longer than it needs, the CPU
        time of every bench per corner, and CI held to 40 minutes.
-     - Now: all of these, with coarse runs whose starts are stored (design
-       notes, Benches that start locked). On the drawn core the whole-circuit
-       rows cost about 380 CPU minutes with xtrtol=7, and ``.ci/run`` took 65
-       minutes on eight cores on a clean clone (run CI), over the 40 minutes.
-       Listed, with the xtrtol check, whose DNL comparison moved by more than
-       0.02 LSB.
+     - Now: an aligned release with windows 2.5 frames after it, a sweep of 21
+       codes, a lock run of 1.8 µs unless the lock comes late, ``xtrtol=7`` in
+       the lock and power benches only (R25), starts from each bench's own
+       table, and the CPU time of every bench per corner (design notes,
+       Simulation cost). ``.ci/run`` took 94.2 minutes and about 653 CPU
+       minutes on eight cores on a clean clone (run J), over the 40 minutes and
+       the 90 minutes of the present plan. Listed (``ci_time``).
    * - R15
      - At ff_hot the loop settled at a phase of -360 ps, a pump imbalance of
        about 3.6% answered by a DN pulse every period, with ripple on vctrl
@@ -308,11 +313,13 @@ DNL benches' settings.
        threshold), and the devices that set a step sized for a step sigma of
        at most 0.08 LSB.
      - Tap drivers in the mux and a mirror of the tap path in the pulser
-       (design notes, Tap path): the model's odd-even term is 0.006 and
-       -0.007 LSB at tt and ss_cold (run E) and -0.012 at ff_hot (run V2). The
-       DNL is 0.055 and 0.132 LSB at tt and ss_cold (run E, against 0.362 and
-       0.174 before) and no figure yet at ff_hot, because run E lost it and run V2's DNL run had not finished when this was written. In mismatch at tt samples 2 to 4 give 0.263, 0.262 and 0.336 LSB (run E) and sample 1 gives 0.387 LSB (run V1).
-       The step sigma of the tap path's thresholds is about 0.081 LSB, set by the
+       (design notes, Tap path): the model's odd-even term is 0.008, -0.006
+       and -0.012 LSB at tt, ss_cold and ff_hot, and the DNL is 0.042, 0.155
+       and 0.082 LSB (run J, against 0.362 and 0.174 at tt and ss_cold
+       before). In mismatch at tt the four samples give 0.377, 0.259, 0.261 and
+       0.341 LSB, with odd-even parts of -0.122 to +0.125 LSB and a rest of
+       0.088 to 0.101 LSB sigma (run J, design notes, Error split). The step
+       sigma of the tap path's thresholds is about 0.081 LSB, set by the
        A buffer's NMOS, which is still to be resized with the drawn stage
        (``tap_path_mismatch``), and the crossed corners have not been run on
        the new tap path.
@@ -355,7 +362,9 @@ DNL benches' settings.
      - Now: the dnl bench prints ``frame_period_spread_ps`` and the DNL with
        each width taken back to a 10 ns period. In the four mismatch samples
        of run D3 the spread is 8.3 to 11.0 ps and the correction moves the DNL
-       by -0.015 to +0.004 LSB.
+       by -0.015 to +0.004 LSB. In run J, at the three corners and in the four
+       samples, the spread is 5.8 to 15.4 ps (15.4 at ss_cold) and the
+       correction moves the DNL by -0.020 to +0.003 LSB.
    * - R23
      - The benches that start locked read their starting points from a table
        of earlier runs stored by a fingerprint of the deck, a cache that the
@@ -365,11 +374,13 @@ DNL benches' settings.
      - Each bench finds its own start from runs that it makes at its own
        corner and seed: ring and bias alone for the vctrl of a 10 ns period,
        then one coarse run of the whole circuit.
-     - Now: the table and its generator are gone. Every bench that starts
-       locked runs its own coarse runs from the corner's table voltage and
-       shift (design notes, Benches that start locked). A ring-and-bias search
-       was tried for the mismatch samples and not adopted, because ring and
-       bias alone draw another sample. ``.ci/run`` on a clean clone, timed.
+     - Now: the stored table and its generator are gone. Each bench's deck
+       holds its own start at each nominal corner, and a mismatch sample finds
+       its own lock voltage in a forced run of the whole circuit and its phase
+       in one coarse run (design notes, Benches that start locked). A
+       ring-and-bias search was tried for the mismatch samples and not adopted,
+       because ring and bias alone draw another sample. ``.ci/run`` on a clean
+       clone took 94.2 minutes and exited 0 (run J).
    * - R24
      - The four mismatch samples lock 21 to 25 mV either side of the nominal
        vctrl, because the converter and its mirrors are small. At ss with
@@ -393,10 +404,13 @@ DNL benches' settings.
        reltol=1e-4 reference is at most 0.02 LSB rms, chosen at tt and
        ss_cold, and the other benches keep the faster setting only where their
        figures move by less than a tenth of their margin.
-     - Now: every run that gives a figure keeps trtol 1, and only the coarse
-       runs set ``xtrtol=7``. Against reltol=1e-4 runs from the same start,
-       the DNL steps of the adopted setting (gear, trtol 1) differ by 0.011 LSB
-       rms at tt and 0.022 at ss_cold (0.018 with the loop's settling taken
-       out), and the sweep's INL moved 0.081 LSB under ``xtrtol=7``, more than
-       a tenth of its margin (runs D1 and D2, design notes, Simulator
-       settings). ``dnl_simulator_error`` is listed for ss_cold.
+     - Now: the DNL, sweep, toggle and model benches keep trtol 1 in every
+       run. Against reltol=1e-4 runs from the same start, the DNL steps of the
+       adopted setting (gear, trtol 1) differ by 0.011 LSB rms at tt and 0.022
+       at ss_cold (0.018 with the loop's settling taken out, runs D1 and D2).
+       From run E's starts at tt, ``xtrtol=7`` moved the lock time by 0.010 µs
+       and the power by 1.7 µW, under a tenth of their margins, so the lock and
+       power benches run with it, while the sweep's INL (0.102 LSB), the first
+       pulse after ``oe`` (0.073 LSB) and the width at code 64 (11.9 ps) moved
+       by more, so those benches keep trtol 1 (runs H1 and H2, design notes,
+       Simulator settings). ``dnl_simulator_error`` is listed for ss_cold.

@@ -39,28 +39,41 @@ at code 64.
 The transistor figures come from the drawn ring and replica bias, extracted from
 their layout, with the pump, PFD, filter, mux and pulser from their schematics.
 The model figures come from the real-number model with the parameters that its
-bench measured on transistors at the same corner. Every run that gives a figure
-keeps ngspice's tight step control for XSPICE devices (design notes, Simulator
-settings). Each figure names its run:
+bench measured on transistors at the same corner. The DNL, sweep, toggle and model
+benches keep ngspice's tight step control for XSPICE devices, and the lock and
+power benches restore trtol 7, which moves their figures by less than a tenth of
+their margin (design notes, Simulator settings). Each figure names its run:
 
+- J: the whole `.ci/run` on a clean clone of commit "Start each bench at a
+  nominal corner from its own table and a mismatch sample from a forced run of
+  the whole circuit, run the lock and power benches with trtol 7, and stop the
+  lock run at 1.8 us when it has locked", with nothing else on the machine:
+  exit 0, SIGNOFF PASS for `core` and `dator`, in 94.2 minutes (5654 s) and
+  about 653 CPU minutes on eight cores.
+- H1: ngspice runs of run E's own decks while the benches of run J were being
+  written: forced runs at tt and in sample 3, the toggle bench and the model
+  bench's run at code 64 with `xtrtol=7` from run E's starts, and coarse runs with
+  trtol 1 at ss_cold and tt. H2: `signoff sim signoff/dator.toml BENCH` of the
+  lock bench at tt and ss_cold, the power and sweep benches at tt (the sweep with
+  `xtrtol=7`, as tried), the DNL bench at ff_hot and at tt with samples 1 and 2,
+  on those benches before their commit.
 - E: the whole `.ci/run` on a clean clone of commit "Take the tap path with its
   tap drivers and mirror, the pump balance bench of the crossed corners, and the
   DNL in mismatch, the simulator comparison and the bias trial in the notes",
-  with nothing else on the machine: 80.6 minutes, exit 2. Its coarse runs still
-  set `xtrtol=7`, and at ff_hot every bench that starts locked lost its figure
-  (design notes, Design failures, Coarse and measured runs with different step
-  control), so the ff_hot column comes from V2.
+  with nothing else on the machine: 80.6 minutes, exit 2 (design notes, Design
+  failures, Coarse and measured runs with different step control). Its starts are
+  the tables of run J.
 - V1: `signoff sim signoff/dator.toml dnl --corner tt --samples 2` and V2:
   `signoff sim signoff/dator.toml BENCH --corner ff_hot` for the sweep, DNL,
   toggle and model benches, of commit "Run the coarse runs with ngspice's tight
   XSPICE step control too, because xtrtol=7 left single periods of a locked
   mismatch sample more than 20 ps off 10 ns". V3: the model bench at ss_cold
   with and without the planted mux fault, of commit "Keep the model's close
-  window open 1 ns longer".
-- L1, L2: the lap controller through the stock ORFS flow, which run E repeated
+  window open 1 ns longer". Their coarse runs give some of run J's tables.
+- L1, L2: the lap controller through the stock ORFS flow, which run J repeated
   exactly.
 - B2: the whole `signoff run signoff/core.toml` and the ring and bias sweep at tt
-  and ss_cold on the drawn core that run E signed off again.
+  and ss_cold on the drawn core that run J signed off again.
 - X: `make crossings` (ring and bias sweep and loop bench at the six crossed
   corners) on the same drawn core, before the tap path's mirror was added.
 - D1 to D5: the runs behind the choice of simulator setting, the DNL in mismatch
@@ -72,38 +85,38 @@ settings). Each figure names its run:
 
 `signoff/pending` lists every row that is not met, with its reason.
 
-| Row (run E, ff_hot from V2) | Limit | tt | ss_cold | ff_hot |
+| Row (run J) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| LSB (ps), transistors | 146.955 to 156.045 | 151.52 | 151.55 | 151.54 |
-| Offset (ps), transistors, reported | | 759.3 | 1198.3 | 541.4 |
+| LSB (ps), transistors | 146.955 to 156.045 | 151.53 | 151.54 | 151.53 |
+| Offset (ps), transistors, reported | | 758.9 | 1199.6 | 541.8 |
 | Bad pulses of the sweep, transistors | 0 | 0 | 0 | 0 |
-| INL of the 21-code sweep (LSB), transistors | 1 at tt | 0.076 | 0.126 | 0.094 |
-| INL of all 128 codes (LSB), model | 1 | 0.024 | 0.019 | 0.029 |
-| Model against transistors at code 64 (LSB) | 0.5 | 0.073 | 0.094 | 0.068 |
-| DNL, codes 16 to 50 (LSB), transistors | 0.5 | 0.055 | 0.132 | no figure yet |
-| Lock from a discharged filter (us), transistors | 2.0 | 1.19 | 1.38 | 1.09 |
+| INL of the 21-code sweep (LSB), transistors | 1 at tt | 0.084 | 0.090 | 0.087 |
+| INL of all 128 codes (LSB), model | 1 | 0.029 | 0.019 | 0.030 |
+| Model against transistors at code 64 (LSB) | 0.5 | 0.090 | 0.110 | 0.072 |
+| DNL, codes 16 to 50 (LSB), transistors | 0.5 | 0.042 | 0.155 | 0.082 |
+| Lock from a discharged filter (us), transistors | 2.0 | 1.18 | 1.40 | 1.10 |
 | Pump reference start-up (ns), transistors | 100 | 6.4 | 8.9 | 5.0 |
-| Locked phase, ring against ref (ps), reported | | -167 | -169 | -165 |
-| First pulse after oe toggles (LSB), transistors | 0.5 | 0.037 | 0.045 | 0.010 |
+| Locked phase, ring against ref (ps), reported | | -163 | -171 | -152 |
+| First pulse after oe toggles (LSB), transistors | 0.5 | 0.051 | 0.072 | 0.024 |
 | Loop phase margin (deg), block runs | 45 | 57.7 | 59.3 | 52.6 |
 | Dump follower phase margin (deg), block runs | 45 | 86.4 | 86.5 | 86.4 |
-| Odd-even term of the widths (LSB), model, reported | | 0.006 | -0.007 | -0.012 |
+| Odd-even term of the widths (LSB), model, reported | | 0.008 | -0.006 | -0.012 |
 
-| Row | Limit | Figure | Run |
-|---|---|---|---|
-| DNL in four mismatch samples at tt (LSB), transistors | 0.5 | sample 1: 0.387 (V1); samples 2 to 4: 0.263, 0.262, 0.336 (E); sample 2 again: 0.254 (V1) | E, V1 |
-| Analog power at 1.2 V, 27 C (uW), transistors | 400 | 358.9 | E |
-| Logic bench failures and unknown outputs after reset | 0 | 0 and 0 | E |
-| Worst setup and hold slack, slow and fast, 5% derate (ns) | 0 | 0.036 and 0.117 | E |
-| Routing violations of the lap controller | 0 | 0 | E |
-| Planted faults caught (power, mux, logic; layout in core.toml) | all | 3 of 3 in dator.toml at tt in run E: power 783.1 uW, model INL 2.018 LSB, logic failures 156; the mux fault's ss_cold and ff_hot runs gave no figure in run E, and 2.004 LSB at ss_cold in V3; 1 of 1 in core.toml | E, V3 |
+| Row (run J) | Limit | Figure |
+|---|---|---|
+| DNL in four mismatch samples at tt (LSB), transistors | 0.5 | 0.377 (code 26), 0.259 (code 38), 0.261 (code 18), 0.341 (code 20) |
+| Analog power at 1.2 V, 27 C (uW), transistors | 400 | 360.6 |
+| Logic bench failures and unknown outputs after reset | 0 | 0 and 0 |
+| Worst setup and hold slack, slow and fast, 5% derate (ns) | 0 | 0.036 and 0.117 |
+| Routing violations of the lap controller | 0 | 0 |
+| Planted faults caught (power, mux, logic; layout in core.toml) | all | 3 of 3 in dator.toml: power 784.7 uW, model INL 2.016, 2.004 and 2.003 LSB at tt, ss_cold and ff_hot, logic failures 156; 1 of 1 in core.toml |
 
-| Drawn core alone (run E, extracted) | tt | ss_cold | ff_hot |
+| Drawn core alone (run J, extracted) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Largest A-tap step error (LSB), limit 0.5 | 0.129 | 0.197 | 0.221 |
 | vctrl for a 10 ns period (V) | 0.303 | 0.367 | 0.305 |
 
-| Ring, bias and loop (run E) | tt | ss_cold | ff_hot |
+| Ring, bias and loop (run J) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | vctrl at lock (V), planned 0.25 to 0.5 | 0.300 | 0.365 | 0.313 |
 | Kvco at lock (MHz/V) | 326 | 247 | 371 |
