@@ -1077,6 +1077,15 @@ still spans 146 to 472 MHz/V over the crossings while the pump current spans
 (threshold-referenced, for example) is still needed. These cases stay open in
 ``signoff/pending``.
 
+The model bench at the crossings on the present tap path (run K, ``signoff sim
+benches/crossings.toml model`` at each crossing) gives a model odd-even term of
++0.012 LSB at ss with 1.32 V and -40 C, +0.001 at ff with 1.08 V and -40 C, -0.019
+at ff with 1.08 V and 125 C and +0.008 at tt with either end of the passives,
+within the 0.15 LSB aimed at, with model INL 0.023 to 0.030 LSB and agreement
+0.088 to 0.116 LSB. At ss with 1.08 V and 125 C its run at code 64 gave no
+figure: the table start is tt's there, and three coarse runs did not lock (the
+last with a period 30.8 ps off 10 ns), so that crossing has no model figure yet.
+
 A second pass on the ring sizes tried to centre the skew at every corner. A
 longer ``MRN`` (0.3 µm) removes the channel-length modulation that gives the
 ring node its -22 ps at ff_hot, and with the switches and tap buffers resized it

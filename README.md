@@ -76,6 +76,9 @@ their margin (design notes, Simulator settings). Each figure names its run:
   and ss_cold on the drawn core that run J signed off again.
 - X: `make crossings` (ring and bias sweep and loop bench at the six crossed
   corners) on the same drawn core, before the tap path's mirror was added.
+- K: `signoff sim benches/crossings.toml model --corner CROSSING` at the six
+  crossed corners, of commit "Results of run J in the README, datasheet, notes,
+  review and open items".
 - D1 to D5: the runs behind the choice of simulator setting, the DNL in mismatch
   before the tap path changed, and the pump's balance (design notes, Simulator
   settings, DNL in mismatch and Open rows).
