@@ -321,8 +321,9 @@ DNL benches' settings.
        0.088 to 0.101 LSB sigma (run J, design notes, Error split). The step
        sigma of the tap path's thresholds is about 0.081 LSB, set by the
        A buffer's NMOS, which is still to be resized with the drawn stage
-       (``tap_path_mismatch``), and the crossed corners have not been run on
-       the new tap path.
+       (``tap_path_mismatch``). At five crossed corners the model's odd-even
+       term is -0.019 to +0.012 LSB (run K). At ss with 1.08 V and 125 C the
+       model bench gave no figure, and no crossing has a transistor DNL run.
    * - R20
      - Code 64 closes on a rising A-tap edge of tap 31. A model whose ring run
        loads every tap as unselected and whose mux run starts from an ideal
