@@ -95,8 +95,8 @@ Characteristics
 ---------------
 
 Every figure below comes from run J, the whole ``.ci/run`` on a clean clone that
-the README names (README, Results). The transistor figures come from the drawn ring and
-replica bias, extracted from their layout, with the other blocks from their
+the README names (README, Results). The transistor figures come from the drawn
+ring and replica bias, extracted from their layout, with the other blocks from their
 schematics. The model figures come from the real-number model with the parameters
 that its bench measured on transistors at the same corner. The logic's figures
 come from the routed lap controller.

@@ -114,10 +114,9 @@ come.
        filter voltages, with the reference edges after the release moved so
        that the ring starts at its locked phase. A bench whose measured run is
        not locked from its table runs a coarse run and then the measured run
-       again. The measured window
-       opens 2.5 frames after the release, and the bench fails unless every
-       ring period is within 10 ns ± 20 ps and the phase within 75 ps of its
-       final value over it. In run J every bench is locked at every corner from
+       again. The measured window opens 2.5 frames after the release, and the
+       bench fails unless every ring period is within 10 ns ± 20 ps and the
+       phase within 75 ps of its final value over it. In run J every bench is locked at every corner from
        its table, and every mismatch sample after one coarse run.
    * - R8
      - force_low, a clk0 register from 30 ns, falls only on the next frame's
