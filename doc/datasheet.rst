@@ -143,7 +143,9 @@ come from the routed lap controller.
    * - Lock time
      - 1.18 µs (1.40 at ss_cold, 1.10 at ff_hot)
      - 2 µs
-     - from ``en`` rising, filter discharged, transistors
+     - from ``en`` rising to the reference edge after which every ring period is
+       within 10 ns ± 20 ps and the phase within 75 ps of its final value, filter
+       discharged, transistors
    * - Pump reference start-up
      - 6.4 ns (8.9 at ss_cold, 5.0 at ff_hot)
      - 100 ns
